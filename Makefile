@@ -1,22 +1,38 @@
 PYTHON ?= python3
 BUILD := build
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+VIN_FS ?= 0.254
+CORNER ?= tt_1p20V_27C
 
-.PHONY: all tables test signoff clean
+.PHONY: all tables test signoff check convert clean
 
-all: tables
+all: tables cells/intsplitsar.spice cosim
 
 tables: $(BUILD)/tables/delay_tt_1p20V_27C.csv
 
 $(BUILD)/tables/delay_tt_1p20V_27C.csv: scripts/tables.py
 	$(PYTHON) scripts/tables.py --out $(BUILD)/tables
 
+cells/intsplitsar.spice: scripts/netlist_top.py
+	$(PYTHON) scripts/netlist_top.py --out $@
+
 -include mk/*.mk
 
 test: all
 	$(PYTHON) -m pytest -q tests
 
+# every configuration runs whole, and the last line of each is its verdict
 signoff: all
-	signoff run signoff/intsplitsar.toml
+	@status=0; for config in $(CONFIGS); do \
+	    log=$(BUILD)/$$(basename $$config .toml).signoff.log; \
+	    signoff run $$config > $$log 2>&1 || status=1; \
+	    tail -n 60 $$log; \
+	done; exit $$status
+
+check: test signoff
+
+convert: all
+	signoff sim signoff/intsplitsar.toml convert --corner $(CORNER) --at vin_fs=$(VIN_FS) | grep -E "code|error_lsb|power_uw"
 
 clean:
 	rm -rf $(BUILD)

@@ -1,0 +1,84 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. Each finding below was worked by hand on a concrete case, and the plan was changed for it. A second review of the plan added S1 and S2. The last column names the test or run that covers each fix, and says "open" where that part is not built yet. Open parts are listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - serious
+     - With 1040 Cu sampled, each half resolves 1040 levels that the output rounds again onto 1024 codes. An ideal converter then reaches 58.8 dB instead of 61.5 dB, and INL is 0.49 LSB before any mismatch.
+     - The 16 Cu capacitor of decision 7 does not track, so exactly 1024 Cu are sampled and one LSB is 2 Cu.
+     - ``tests/test_sar_logic.py`` (output formula, clipping, halves one LSB apart); ``convert`` rows. Model INL and SNDR rows are open.
+   * - R2
+     - serious
+     - An input of 0.494 full scale with 15 Cu of DAC settling error at decision 2 leaves half A up to 7 Cu wrong, since the path shift has used 4 of the 15 Cu of redundancy.
+     - DAC settling at most 8 Cu for decisions 2 to 6 and 1 Cu for 7 to 11. The whole error stack of an early decision stays within 11 Cu.
+     - ``convert`` rows at plus and minus 0.254 and 0.494 full scale, and the decision 2 residue that ``convert`` prints (``residue_d2_cu``). Model rows are open.
+   * - R3
+     - serious
+     - Mean subtraction in fixed point drifts the weight sum by about 70 Cu over 200,000 conversions, a 3 % gain error that the difference of the halves cannot see.
+     - The remainder of each mean goes to one weight in rotation, and updates are rounded.
+     - Open: comes with the LMS update, with a logic bench check that the sum equals its reset value after 10^6 updates.
+   * - R4
+     - moderate
+     - A fixed path shift is cancelled when the comparator offsets of the halves differ by about 8 Cu, and a ratio error common to both halves is never learned.
+     - Each half chooses a +4 or -4 Cu shift every conversion from its own pseudorandom bit.
+     - ``tests/test_sar_logic.py`` (trial level of decision 1 is +4 or -4 Cu in both halves). The model case with offsets 8 Cu apart is open.
+   * - R5
+     - moderate
+     - ``dout_valid`` pulsing on a change of ``dout`` gives no pulse for a held DC input.
+     - ``dout_valid`` is high for one clock in every conversion.
+     - ``tests/test_sar_logic.py`` (a pulse every 16 clocks with a constant input).
+   * - R6
+     - moderate
+     - The control lines were described as 146 but counted as 115.
+     - 96 up and down lines, 16 unit track lines, one LSB track line, the top-plate switch and the comparator clock, 115 a half.
+     - ``convert``, whose ``d_cosim`` vector drives every control port of both halves.
+   * - R7
+     - moderate
+     - A 1.14 um square Cu is under the 1.30 um2 of rule MIM.f.
+     - Cu is 1.14 x 1.145 um and an MSB unit is about 9.50 um square.
+     - Open: DRC of the drawn MSB array.
+   * - R8
+     - moderate
+     - The noise budget left out the second rounding and the input referral of comparator noise.
+     - With R1 fixed, 300 uV of comparator noise a half and 300 uV of residual error give 59.8 dB.
+     - Open: model SNDR rows.
+   * - R9
+     - moderate
+     - A settling step to mid-rail at slow, 1.08 V, -40 C leaves the transmission gate with only the NMOS conducting, with about 0.17 V of overdrive.
+     - The settling row steps to +1, -1 and 0 of full scale.
+     - ``settle`` at ss_1p08V_m40C for ``vin_fs`` of 1, -1 and 0.
+   * - R10
+     - moderate
+     - 6,000 cells cannot hold about 2,000 bits of state on a library without enabled flip-flops.
+     - The logic is budgeted at 10,000 cells.
+     - Open: the ``flow`` bench.
+   * - R11
+     - moderate
+     - Code-density INL from 200,000 random conversions has about 1.1 LSB of histogram noise.
+     - INL from a sine histogram of at least 2^21 conversions with the weights frozen.
+     - Open: the model and the test of its INL measurement.
+   * - R12
+     - minor
+     - The top-plate leakage budget ignored the 1024/1104 attenuation.
+     - 1.5 nA of differential leakage.
+     - ``convert`` rows at ff_1p32V_85C.
+   * - S1
+     - serious
+     - With the comparator offsets 1 LSB apart, xB is near xA + 2, so (xA + xB + 2)/4 sits on a rounding boundary and the learned fractional weights make the output toggle by one code. Quantisation noise then nearly doubles on many parts.
+     - Half B is referred to half A before rounding, dout = 512 + floor((xA + xB - xOS + 2)/4), with xOS the offset estimate between the halves.
+     - ``tests/test_sar_logic.py`` (output formula with xOS). The model SNDR run at offset differences of 0, 1 and 2 LSB is open.
+   * - S2
+     - serious
+     - Every binding row passes with the weight calibration dead, because the kit's capacitor mismatch alone stays within the INL and SNDR limits.
+     - The logic bench gives the model known capacitor errors of several Cu, common and opposite between the halves, and counts a failure for each weight not within 0.5 Cu of its true value after 200,000 conversions.
+     - Open: comes with the LMS update and the model.

@@ -1,0 +1,85 @@
+#!/usr/bin/env python3
+"""Figures of the convert bench from the measures that its deck printed."""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+BITS = 10
+CU_PER_SIDE = 1104
+RAIL_TOLERANCE = 0.1
+NEEDED = ["idda", "iref", "a_d2_compare", "a_d2_settled", "b_d2_compare", "b_d2_settled",
+          "valid", "supply", "reference", "input_fs"] + [f"bit{k}" for k in range(BITS)]
+
+MEASURE = re.compile(r"^\s*([a-z_0-9]+)\s*=\s*([-+0-9.eE]+)(\s|$)")
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_measures(text):
+    values = {}
+    for line in text.splitlines():
+        match = MEASURE.match(line)
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    missing = [name for name in NEEDED if name not in values]
+    if missing:
+        raise MeasureError("missing measures: " + ", ".join(missing))
+    return values
+
+
+def logic_level(value, supply, name):
+    if abs(value) <= RAIL_TOLERANCE * supply:
+        return 0
+    if abs(value - supply) <= RAIL_TOLERANCE * supply:
+        return 1
+    raise MeasureError(f"{name} is {value:.4g} V, neither rail of {supply:.4g} V")
+
+
+def figures(values):
+    supply = values["supply"]
+    reference = values["reference"]
+    if supply <= 0 or reference <= 0:
+        raise MeasureError("supply or reference is not positive")
+
+    if logic_level(values["valid"], supply, "dout_valid") != 1:
+        raise MeasureError("dout_valid is low where the word is read")
+    code = sum(logic_level(values[f"bit{k}"], supply, f"dout{k}") << k for k in range(BITS))
+    error = abs(code - 512 * (1 + values["input_fs"]))
+
+    # sources deliver power as negative branch current
+    power = -(values["idda"] * supply + values["iref"] * reference) * 1e6
+    if power <= 0:
+        raise MeasureError(f"supply plus reference power is {power:.4g} uW, not positive")
+
+    residue = max(abs(values[f"{half}_d2_compare"] - values[f"{half}_d2_settled"]) for half in "ab")
+    residue_cu = residue * CU_PER_SIDE / reference
+
+    return {"code": code, "error_lsb": error, "power_uw": power, "residue_d2_cu": residue_cu}
+
+
+def main(argv):
+    if len(argv) > 1:
+        log = Path(argv[1])
+    else:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            sys.exit("convert_figures: give a log or set SIGNOFF_DIR")
+        log = Path(folder) / "run.log"
+    if not log.is_file():
+        sys.exit(f"convert_figures: no log at {log}")
+    try:
+        result = figures(read_measures(log.read_text(errors="replace")))
+    except MeasureError as error:
+        sys.exit(f"convert_figures: {error}")
+    print(f"code = {result['code']}")
+    print(f"error_lsb = {result['error_lsb']:.4f}")
+    print(f"power_uw = {result['power_uw']:.4f}")
+    print(f"residue_d2_cu = {result['residue_d2_cu']:.4f}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

@@ -1,0 +1,259 @@
+`timescale 1ns / 1ps
+
+module sar_logic_tb;
+
+  localparam int CONVERSIONS = 96;
+  localparam int FULL_RANGE = 1039;
+
+  logic clk = 1'b0;
+  logic rst_n = 1'b1;
+  logic cal_en = 1'b0;
+  logic a_outp = 1'b0, b_outp = 1'b0;
+  logic [114:0] ctrl_a, ctrl_b;
+  logic [9:0] dout;
+  logic dout_valid;
+
+  sar_logic dut (
+      .clk(clk), .rst_n(rst_n), .cal_en(cal_en),
+      .a_outp(a_outp), .a_outn(~a_outp), .b_outp(b_outp), .b_outn(~b_outp),
+      .ctrl_a(ctrl_a), .ctrl_b(ctrl_b), .dout(dout), .dout_valid(dout_valid)
+  );
+
+  always #31.25 clk = ~clk;
+
+  int failures = 0;
+  int checks = 0;
+
+  task automatic check(input bit ok, input string what);
+    checks++;
+    if (!ok) begin
+      failures++;
+      if (failures <= 20) $display("FAIL %0t: %s", $time, what);
+    end
+  endtask
+
+  // plate sizes in Cu, termination last
+  function automatic int size(input int plate);
+    if (plate < 16) return 64;
+    case (plate)
+      16: return 32;
+      17, 18: return 16;
+      19: return 8;
+      20: return 4;
+      21: return 2;
+      default: return 1;
+    endcase
+  endfunction
+
+  // state of a plate from its lines: +1, -1, 0 (both at vss), 2 tracking, 3 illegal
+  function automatic int state(input logic [114:0] lines, input int plate);
+    logic up_p, dn_p, up_n, dn_n;
+    up_p = lines[plate];
+    dn_p = lines[24 + plate];
+    up_n = lines[48 + plate];
+    dn_n = lines[72 + plate];
+    if (up_p && !dn_p && !up_n && dn_n) return 1;
+    if (!up_p && dn_p && up_n && !dn_n) return -1;
+    if (!up_p && dn_p && !up_n && dn_n) return 0;
+    if (!up_p && !dn_p && !up_n && !dn_n) return 2;
+    return 3;
+  endfunction
+
+  function automatic int level(input logic [114:0] lines);
+    int sum = 0;
+    for (int plate = 0; plate < 24; plate++)
+      if (state(lines, plate) <= 1) sum += state(lines, plate) * size(plate);
+    return sum;
+  endfunction
+
+  function automatic bit legal(input logic [114:0] lines);
+    for (int plate = 0; plate < 24; plate++)
+      if (state(lines, plate) > 1) return 0;
+    return 1;
+  endfunction
+
+  function automatic int floor_div4(input int value);
+    return (value >= 0) ? value / 4 : -((-value + 3) / 4);
+  endfunction
+
+  function automatic int expected_code(input int xa, input int xb);
+    int code = 512 + floor_div4(xa + xb + 2);
+    return (code < 0) ? 0 : (code > 1023) ? 1023 : code;
+  endfunction
+
+  function automatic int clip(input int value);
+    return (value > FULL_RANGE) ? FULL_RANGE : (value < -FULL_RANGE) ? -FULL_RANGE : value;
+  endfunction
+
+  // stimulus: per conversion, input level of each half in Cu (odd) or random decisions
+  int input_a [CONVERSIONS];
+  int input_b [CONVERSIONS];
+  bit random_decisions [CONVERSIONS];
+  int level_a, level_b;
+  bit random_now;
+  int seed = 7;
+
+  // comparators: decide on the rising edge of their clock from the DAC level on the lines
+  always @(posedge ctrl_a[114]) begin
+    int trial;
+    trial = level(ctrl_a);
+    check(legal(ctrl_a), "half A plate state illegal at a comparison");
+    #2 a_outp = random_now ? 1'($random(seed)) : (level_a > trial);
+  end
+
+  always @(posedge ctrl_b[114]) begin
+    int trial;
+    trial = level(ctrl_b);
+    check(legal(ctrl_b), "half B plate state illegal at a comparison");
+    #2 b_outp = random_now ? 1'($random(seed)) : (level_b > trial);
+  end
+
+  // line checks at every edge
+  int conversion = -1;
+  int cycle = 15;
+  int tracking_gap [2];
+  int pointer [2][CONVERSIONS];
+  int final_x [2][CONVERSIONS];
+  int valid_count [CONVERSIONS];
+
+  task automatic check_lines(input logic [114:0] lines, input int half);
+    string name = half ? "B" : "A";
+    int idle = 0;
+    int gap = -1;
+    for (int plate = 0; plate < 24; plate++) begin
+      check(!(lines[plate] && lines[24 + plate]), $sformatf("half %s P plate %0d up and dn", name, plate));
+      check(!(lines[48 + plate] && lines[72 + plate]), $sformatf("half %s N plate %0d up and dn", name, plate));
+    end
+    if (lines[112]) begin
+      check(state(lines, 18) == 0, $sformatf("half %s plate 18 tracks", name));
+      for (int unit = 0; unit < 16; unit++)
+        if (!lines[96 + unit]) begin
+          idle++;
+          gap = unit;
+          check(state(lines, unit) == 0, $sformatf("half %s idle unit %0d not at vss", name, unit));
+        end else check(state(lines, unit) == 2, $sformatf("half %s tracking unit %0d driven", name, unit));
+      check(idle == 1, $sformatf("half %s has %0d units out of tracking", name, idle));
+      tracking_gap[half] = gap;
+    end else check(lines[111:96] == 16'b0, $sformatf("half %s unit tracks outside tracking", name));
+  endtask
+
+  // trial 1: level +4 or -4 Cu, decision 1 on units b..b+7, unused unit b+15 not tracked
+  task automatic check_first_trial(input logic [114:0] lines, input int half);
+    string name = half ? "B" : "A";
+    int trial = level(lines);
+    int unused = -1;
+    int base;
+    check(trial == 4 || trial == -4, $sformatf("half %s trial 1 at %0d Cu", name, trial));
+    for (int unit = 0; unit < 16; unit++)
+      if (state(lines, unit) == 0) unused = unit;
+    check(unused >= 0 && unused == tracking_gap[half],
+          $sformatf("half %s unused unit %0d, idle while tracking %0d", name, unused, tracking_gap[half]));
+    base = (unused + 1) % 16;
+    for (int offset = 0; offset < 15; offset++)
+      check(state(lines, (base + offset) % 16) == (offset < 8 ? 1 : -1),
+            $sformatf("half %s unit b+%0d wrong at trial 1", name, offset));
+    pointer[half][conversion] = base;
+  endtask
+
+  always @(posedge clk) if (rst_n) begin
+    cycle = (cycle + 1) % 16;
+    if (cycle == 0) begin
+      if (conversion >= 1)
+        check(valid_count[conversion] == 1,
+              $sformatf("conversion %0d: dout_valid high for %0d clocks", conversion, valid_count[conversion]));
+      conversion++;
+      if (conversion < CONVERSIONS) begin
+        level_a = input_a[conversion];
+        level_b = input_b[conversion];
+        random_now = random_decisions[conversion];
+        valid_count[conversion] = 0;
+      end
+    end
+    #1;
+    if (conversion < CONVERSIONS) begin
+      check_lines(ctrl_a, 0);
+      check_lines(ctrl_b, 1);
+      check(ctrl_a[113] == (cycle < 4) && ctrl_b[113] == (cycle < 4), "tsw out of cycles 0 to 3");
+      check(ctrl_a[112] == (cycle < 5) && ctrl_b[112] == (cycle < 5), "trk_lsb out of cycles 0 to 4");
+      check(ctrl_a[114] == (cycle >= 5) && ctrl_b[114] == (cycle >= 5), "cclk high out of cycles 5 to 15");
+      if (cycle == 5) begin
+        check_first_trial(ctrl_a, 0);
+        check_first_trial(ctrl_b, 1);
+      end
+      if (dout_valid) begin
+        valid_count[conversion]++;
+        check(cycle == 1, $sformatf("dout_valid in cycle %0d", cycle));
+        if (conversion >= 1) begin
+          int want;
+          want = expected_code(final_x[0][conversion - 1], final_x[1][conversion - 1]);
+          check(dout == want, $sformatf("conversion %0d: dout %0d, formula %0d (xA %0d, xB %0d)",
+                                        conversion - 1, dout, want,
+                                        final_x[0][conversion - 1], final_x[1][conversion - 1]));
+        end
+      end
+    end
+  end
+
+  always @(negedge clk) if (rst_n && conversion >= 0 && conversion < CONVERSIONS) begin
+    #1;
+    check_lines(ctrl_a, 0);
+    check_lines(ctrl_b, 1);
+    check(ctrl_a[114] == 1'b0 && ctrl_b[114] == 1'b0, "cclk high in the low phase");
+    check(ctrl_a[112] == (cycle < 4) && ctrl_b[112] == (cycle < 4), "trk_lsb not low after cycle 4");
+
+    // final decisions: x is the sum of plate weights times states, termination excluded
+    if (cycle == 15) begin
+      check(legal(ctrl_a) && legal(ctrl_b), "final plate state illegal");
+      final_x[0][conversion] = level(ctrl_a) + 1;
+      final_x[1][conversion] = level(ctrl_b) + 1;
+      if (!random_now) begin
+        check(final_x[0][conversion] == clip(level_a),
+              $sformatf("half A converts %0d Cu to %0d", level_a, final_x[0][conversion]));
+        check(final_x[1][conversion] == clip(level_b),
+              $sformatf("half B converts %0d Cu to %0d", level_b, final_x[1][conversion]));
+      end
+    end
+  end
+
+  // stimulus table
+  // held input first, then one-LSB pairs in both orders, then clipping
+  localparam int PAIRS = 24;
+  int pair_a [PAIRS] = '{101, 101, 101, 101, 101, 101, 101, 101, 101, 103, -1, 1, -3, -1,
+                         1039, -1039, 1021, 1023, -1023, -1023, 1501, -2001, 513, 255};
+  int pair_b [PAIRS] = '{101, 101, 101, 101, 101, 101, 101, 101, 103, 101, 1, -1, -1, -3,
+                         1039, -1039, 1023, 1023, -1025, -1023, 1501, -2001, -511, 257};
+
+  initial begin
+    bit [15:0] seen;
+    bit differ;
+    for (int n = 0; n < CONVERSIONS; n++) begin
+      if (n < PAIRS) begin
+        input_a[n] = pair_a[n];
+        input_b[n] = pair_b[n];
+        random_decisions[n] = 0;
+      end else begin
+        input_a[n] = 2 * ($unsigned($random(seed)) % 1101 - 550) + 1;
+        input_b[n] = input_a[n] + 2 * ($unsigned($random(seed)) % 9 - 4);
+        random_decisions[n] = (n % 4 == 3);
+      end
+    end
+
+    #5 rst_n = 1'b0;
+    #100 rst_n = 1'b1;
+    wait (conversion == CONVERSIONS);
+
+    for (int half = 0; half < 2; half++) begin
+      seen = '0;
+      for (int n = 0; n < 64; n++) seen[pointer[half][n]] = 1'b1;
+      check(&seen, $sformatf("half %s pointer values seen in 64 conversions: %b", half ? "B" : "A", seen));
+    end
+    differ = 0;
+    for (int n = 0; n < 64; n++) if (pointer[0][n] != pointer[1][n]) differ = 1;
+    check(differ, "pointers of the halves identical");
+
+    $display("checks = %0d", checks);
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+endmodule

@@ -38,11 +38,12 @@ vcal cal_en 0 0
 .meas tran idda avg i(vdda_src) from={tconv2} to={tconv3}
 .meas tran iref avg i(vref_src) from={tconv2} to={tconv3}
 
-* decision 2 of the second conversion: just before its comparison and just before the next trial
+* top plates over the last 10 ns before decision 2 of the second conversion is compared
+* the comparator changes its input capacitance once clocked, so both points lie in its reset phase
+.meas tran a_d2_early find par('v(xdut.xa.tp)-v(xdut.xa.tn)') at={tconv2 + 6*period - 11n}
 .meas tran a_d2_compare find par('v(xdut.xa.tp)-v(xdut.xa.tn)') at={tconv2 + 6*period - 1n}
-.meas tran a_d2_settled find par('v(xdut.xa.tp)-v(xdut.xa.tn)') at={tconv2 + 6.5*period - 1n}
+.meas tran b_d2_early find par('v(xdut.xb.tp)-v(xdut.xb.tn)') at={tconv2 + 6*period - 11n}
 .meas tran b_d2_compare find par('v(xdut.xb.tp)-v(xdut.xb.tn)') at={tconv2 + 6*period - 1n}
-.meas tran b_d2_settled find par('v(xdut.xb.tp)-v(xdut.xb.tn)') at={tconv2 + 6.5*period - 1n}
 
 * output word of the second conversion, loaded early in the third
 .meas tran valid find v(dout_valid) at={tconv3 + 1.5*period}

@@ -9,7 +9,7 @@ from pathlib import Path
 BITS = 10
 CU_PER_SIDE = 1104
 RAIL_TOLERANCE = 0.1
-NEEDED = ["idda", "iref", "a_d2_compare", "a_d2_settled", "b_d2_compare", "b_d2_settled",
+NEEDED = ["idda", "iref", "a_d2_compare", "a_d2_early", "b_d2_compare", "b_d2_early",
           "valid", "supply", "reference", "input_fs"] + [f"bit{k}" for k in range(BITS)]
 
 MEASURE = re.compile(r"^\s*([a-z_0-9]+)\s*=\s*([-+0-9.eE]+)(\s|$)")
@@ -55,7 +55,7 @@ def figures(values):
     if power <= 0:
         raise MeasureError(f"supply plus reference power is {power:.4g} uW, not positive")
 
-    residue = max(abs(values[f"{half}_d2_compare"] - values[f"{half}_d2_settled"]) for half in "ab")
+    residue = max(abs(values[f"{half}_d2_compare"] - values[f"{half}_d2_early"]) for half in "ab")
     residue_cu = residue * CU_PER_SIDE / reference
 
     return {"code": code, "error_lsb": error, "power_uw": power, "residue_d2_cu": residue_cu}

@@ -56,7 +56,7 @@ def test_residue_takes_worse_half_in_both_orders():
     values = measures()
     worse = 0.0045 * 1104 / 1.0
     assert convert_figures.figures(values)["residue_d2_cu"] == pytest.approx(worse)
-    for suffix in ("compare", "settled"):
+    for suffix in ("compare", "early"):
         values[f"a_d2_{suffix}"], values[f"b_d2_{suffix}"] = values[f"b_d2_{suffix}"], values[f"a_d2_{suffix}"]
     assert convert_figures.figures(values)["residue_d2_cu"] == pytest.approx(worse)
 

@@ -30,6 +30,15 @@ Floating top plates at the operating point
 Both reference switches on
    A stimulus with ``up`` and ``dn`` of one plate high together drew 25 uW from vref through the bottom switch. The switch has no guard, so the logic must never assert both, and its bench checks this at every edge.
 
+Converter
+---------
+
+Reset that never fired
+   In the first converter runs ``rst_n`` was held low from time zero. The co-simulated logic resets on the falling edge of ``rst_n``, so its registers kept their initial zeros and the sequencer ran one clock ahead of the bench. The convert bench now gives a power-on reset pulse, high, then low, then released before the first clock edge.
+
+Decision residue picked up the comparator
+   Decision 2's residue was first taken as the change of the top-plate difference from the comparison to the end of that cycle. It came out near 1.9 % of the difference at every input, because the comparator's input capacitance changes once it is clocked. The residue is now the movement over the last 10 ns before the comparison, with the comparator still in reset at both points.
+
 Logic
 -----
 

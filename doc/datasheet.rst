@@ -1,0 +1,142 @@
+intsplitsar datasheet
+=====================
+
+intsplitsar is a 10-bit, 1 MS/s split successive-approximation ADC hard macro on IHP SG13G2. Two identical halves sample the same differential input, each with its own capacitor DAC and StrongARM comparator. Each half assigns its 16 MSB units to the first four decisions by its own pseudorandom base pointer, and the logic corrects each half through a weight table and averages the two codes. The LMS loop that learns the weights from the difference of the halves is not built yet, so the weights stay at their nominal values. Measured figures are in the results table of the README.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - Core rail vdda and vddd
+     - 1.08 to 1.32 V, 1.2 V typical
+   * - Temperature
+     - -40 to 85 C
+   * - Reference vref
+     - 1.0 V
+   * - Input
+     - 2 Vpp differential full scale, 0.5 V common mode, each input 0 to 1.0 V
+   * - Clock
+     - 16 MHz, 16 clocks a conversion
+   * - Source impedance of the specification's rows
+     - 500 Ohm at each input
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdda
+     - supply
+     - rail of comparators, switches and drivers
+   * - vddd
+     - supply
+     - rail of ``sar_logic``
+   * - vss
+     - supply
+     - ground
+   * - vref
+     - supply
+     - 1.0 V reference, decoupled by 10 pF inside the macro
+   * - vinp, vinn
+     - analog input
+     - differential input
+   * - clk
+     - input
+     - 16 MHz clock
+   * - rst_n
+     - input
+     - asynchronous reset, active low
+   * - cal_en
+     - input
+     - weight adaptation on when high (no effect until the LMS update is built)
+   * - dout[9:0]
+     - output
+     - offset binary, 512 at zero differential input
+   * - dout_valid
+     - output
+     - high for the clock in which ``dout`` is loaded, once in every conversion
+
+Timing
+------
+
+A conversion takes 16 clocks of 62.5 ns. After reset the first conversion starts at the first rising edge. The reset is asynchronous and acts on the falling edge of ``rst_n``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cycle
+     - Rising edge
+     - Falling edge
+   * - 0
+     - top-plate switch and sampling gates on, except the unused unit and the 16 Cu capacitor of decision 7
+     -
+   * - 1 to 3
+     - tracking
+     -
+   * - 4
+     - top-plate switch off, the sampling instant
+     - sampling gates off, trial of decision 1 applied
+   * - 5 to 15
+     - comparator clocked for decision k = cycle - 4
+     - decision k captured, trial k + 1 applied
+
+The code of a conversion is loaded into ``dout`` at the rising edge that starts cycle 1 of the next conversion, and ``dout_valid`` is high for that clock. No ``dout_valid`` pulse follows the first conversion's start, because no code exists yet.
+
+Output code
+-----------
+
+Each half forms x as the sum of its 23 weights (16 units, then decisions 5 to 11) times their decisions of +1, -1 or 0, on a scale of 1024 Cu for full scale. The output is
+
+   dout = 512 + floor((xA + xB - xOS + 2) / 4), clipped to 0 and 1023,
+
+where xOS is the offset estimate between the halves (0 until the LMS update is built). Half B is referred to half A before the rounding, so an offset between the halves does not make the output toggle.
+
+Changes from the published design
+---------------------------------
+
+The technique comes from J. A. McNeill, K. Y. Chan, M. Coln, C. David and C. Brenneman, "All-Digital Background Calibration of a Successive Approximation ADC using the Split ADC Architecture". The changes from the 16-bit converter described there are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Published design
+     - intsplitsar
+   * - Resolution and rate
+     - 16 bits, 1 MS/s
+     - 10 bits, 1 MS/s
+   * - Process
+     - 0.25 um CMOS (section V)
+     - IHP SG13G2, 1.2 V core devices
+   * - Decisions
+     - 20, with a redundant decision in every group of four
+     - 11, with one redundant 16 Cu decision (decision 7)
+   * - Assignable segments
+     - five banks of 16 units, each with a base pointer
+     - one bank of 16 MSB units a half, one 4-bit pointer a half; the seven LSB capacitors are binary and fixed
+   * - Capacitors
+     - 500 fF units for bits 1 to 4 and 63 fF for the others, 16 pF in all
+     - 137 fF MSB units of 64 Cu, Cu = 2.14 fF (1.14 x 1.145 um), 2.36 pF a side
+   * - Sampled capacitance
+     - every capacitor
+     - 1024 of 1104 Cu; the unused unit and the 16 Cu capacitor of decision 7 do not track, so one LSB is exactly 2 Cu
+   * - Trial levels
+     - centred
+     - centred, then shifted by +4 or -4 Cu in each half every conversion by its own pseudorandom bit, so the halves take different paths even when their offsets differ by 8 Cu
+   * - Output
+     - average of the corrected codes
+     - average with half B referred to half A before rounding, as given above
+   * - Weight sum
+     - held by the ratio h
+     - held by subtracting the mean of each update, with the remainder added to one weight in rotation (not built yet)
+   * - LMS coefficients
+     - mu_e = 2^-4, mu_W = 2^-13
+     - the same (not built yet)

@@ -30,24 +30,43 @@ The converter is split in two identical halves that sample the same input. Each 
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (transistor netlists with junction areas and estimated wire loads), with the logic co-simulated through `d_cosim` where it acts. Each was made by `signoff sim signoff/intsplitsar.toml BENCH --corner CORNER`, with the `vin_fs` points of the row, and `signoff run` in CI repeats the same runs. Corners: tt_1p20V_27C (typical), ss_1p08V_m40C (slow), ff_1p32V_85C (fast).
 
-## Pins
+| Row | Bench | Limit | Typical | Slow | Fast | Status |
+|---|---|---|---|---|---|---|
+| conversion_typical, conversion: worst of six DC inputs, nominal weights | convert | 3 LSB | 1.20 | 1.07 | 1.05 | met |
+| power: supply plus reference, 1 MS/s | convert | 40 uW | 16.4 | 14.5 (reported) | 22.6 (reported) | met |
+| settling: full-scale step, 250 ns | settle | 0.5 LSB | | 0.00015 | | met |
+| comparator_delay: 0.5 mV beyond the trip point, worst of 30 samples | comparator | 12 ns | 0.64 (reported) | 1.07 | | met on the schematic, layout not drawn |
+| model_agreement | convert | 1 LSB | | | | open, no model yet |
+| inl_random, inl_sine, sndr | model | 1 LSB, 57 dB | | | | open, no model yet |
+| logic_bench: failures of the self-checking bench | logic | 0 | 0 of 344,030 checks | | | met |
+| logic_reset: unknown outputs after reset in Icarus | reset | 0 | 0 of 1,281 samples | | | met |
+| logic_route and the four slack rows | flow | 0, 0 ns | | | | open, flow not run yet |
 
-| Pin | Direction | Description |
-|---|---|---|
-| vdda | supply | 1.2 V rail of comparators, switches and drivers |
-| vddd | supply | 1.2 V rail of `sar_logic` |
-| vss | supply | ground |
-| vref | supply | 1.0 V reference |
-| vinp, vinn | analog input | 0 to 1.0 V each, 0.5 V common mode |
-| clk | input | 16 MHz |
-| rst_n | input | asynchronous reset, active low |
-| cal_en | input | weight adaptation on when high (no effect until the LMS update is built) |
-| dout[9:0] | output | offset binary, 512 at zero differential input |
-| dout_valid | output | high for the clock in which dout is loaded, once in every conversion |
+Codes of the convert bench (second conversion, `dout` against 512 x (1 + vin_fs)):
 
-A conversion takes 16 clocks: four to track, eleven decisions and one spare. The code of a conversion is loaded at the rising edge that starts cycle 1 of the next conversion.
+| vin_fs | Ideal | Typical | Slow | Fast |
+|---|---|---|---|---|
+| -0.9 | 51.2 | 51 | 52 | 52 |
+| -0.494 | 259.1 | 259 | 259 | 260 |
+| -0.254 | 382.0 | 383 | 383 | 383 |
+| 0.254 | 642.0 | 642 | 642 | 642 |
+| 0.494 | 764.9 | 766 | 766 | 765 |
+| 0.9 | 972.8 | 974 | 973 | 973 |
+
+Figures reported against the plan's budgets, not bound by a row:
+
+| Figure | Budget | Typical | Slow | Fast | Run |
+|---|---|---|---|---|---|
+| comparator input-referred noise, estimated from `.noise` | 300 uV at slow | 281 uV | 206 uV | 358 uV | comparator_noise |
+| comparator offset, rms of the 30 trip-point magnitudes | 5 mV sigma | 2.8 mV (largest 5.4) | | | comparator |
+| comparator energy a decision | 0.5 pJ | 0.24 pJ | | | comparator |
+| DAC movement over the last 10 ns before decision 2 is compared, worst of six inputs | 8 Cu of residue | 0.002 Cu | 0.001 Cu | 0.002 Cu | convert |
+
+The noise figure is an estimate: ngspice has no periodic noise analysis and its devices are silent in transient, so the comparator's density from `.noise` in its integration phase is multiplied by the bandwidth of its measured integration window. At the fast corner the window is shorter and the estimate exceeds the budget, which is set at slow.
+
+The pins, timing and operating conditions are in the datasheet, `doc/datasheet.rst`.
 
 ## Layout of the repository
 

@@ -42,6 +42,9 @@ Decision residue picked up the comparator
 Kickback through unequal reference switches
    With the reset fixed, the typical corner converted with a gain error of about 0.8 %, 4.2 LSB at 0.9 of full scale and 3.2 LSB at -0.9. Waveforms of one conversion showed the comparator deciding "below" for inputs 2.2 and 5.7 mV above the trial, each time near full scale. Alone, with ideal sources behind its input capacitors, the comparator decided every input down to 1 mV correctly in either history. A 0.2 ns maximum step and a tenfold reltol gave the same wrong decisions, and so did 40 and 100 pF of reference decoupling. The cause is the comparator's common-mode kickback, about 8.5 mV on each top plate, which flows through the bottom-plate switches. Near full scale one side's plates sit on vref through PMOS switches of 5.3 kOhm a unit and the other side's on vss through NMOS switches of 2.3 kOhm, so the two top plates moved differently during the integration window, by an amount that grows with the code. The reference PMOS is now 1.1 um a unit, matching the NMOS, and the same conversion then made no wrong decision.
 
+Operating point of the converter (open)
+   The convert bench's operating point converges only through ngspice's transient fallback, which signoff reports as a note. Node sets on the top plates and the comparator outputs did not change this, and neither did driving undefined logic lines to 0 V instead of vdd/2, so the cause is not known yet. The bench measures the second conversion, after a reset pulse and a full first conversion, so the start-up state does not reach the measured code.
+
 Logic
 -----
 

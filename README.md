@@ -30,7 +30,7 @@ The converter is split in two identical halves that sample the same input. Each 
 
 ## Results
 
-Every figure below comes from the schematic (transistor netlists with junction areas and estimated wire loads), with the logic co-simulated through `d_cosim` where it acts. Each was made by `signoff sim signoff/intsplitsar.toml BENCH --corner CORNER`, with the `vin_fs` points of the row, and `signoff run` in CI repeats the same runs. Corners: tt_1p20V_27C (typical), ss_1p08V_m40C (slow), ff_1p32V_85C (fast).
+Every figure below comes from the schematic (transistor netlists with junction areas and estimated wire loads), with the logic co-simulated through `d_cosim` where it acts. Each was made by `signoff sim signoff/intsplitsar.toml BENCH --corner CORNER`, with the `vin_fs` points of the row. `.ci/run` in a fresh clone of commit f94fc39 (27 minutes on 8 cores) ran `signoff run` whole and gave the same figures for every bound row, with the verdict SIGNOFF OPEN: every item that failed is on the pending list. Corners: tt_1p20V_27C (typical), ss_1p08V_m40C (slow), ff_1p32V_85C (fast).
 
 | Row | Bench | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|---|

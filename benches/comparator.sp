@@ -149,6 +149,7 @@ let delay_ns = worst * 1e9
 let delay_up_ns = up * 1e9
 let delay_down_ns = down * 1e9
 let offset_mv = abs(trip) * 1e3
+let trip_mv = trip * 1e3
 let energy_pj = energy * 1e12
 let kickback_mv = kickback * 1e3
 let kickback_eval_mv = kickback_eval * 1e3
@@ -156,6 +157,7 @@ echo "delay_ns = $&delay_ns"
 echo "delay_up_ns = $&delay_up_ns"
 echo "delay_down_ns = $&delay_down_ns"
 echo "offset_mv = $&offset_mv"
+echo "trip_mv = $&trip_mv"
 echo "energy_pj = $&energy_pj"
 echo "kickback_mv = $&kickback_mv"
 echo "kickback_eval_mv = $&kickback_eval_mv"

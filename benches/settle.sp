@@ -23,16 +23,15 @@ vvinn vinn_src 0 pwl(0 {0.5 - 0.5*far} {t0} {0.5 - 0.5*far} {t0 + 1n} {0.5 - 0.5
 rinp vinp_src vinp 500
 rinn vinn_src vinn 500
 
-* control lines at vdd level with 1 ns edges
+* control lines at vdd level with 1 ns edges, track and top-switch lines active low
 vlo lo 0 0
 vhi hi 0 {vdd}
-vtrack track 0 pwl(0 0 {t0} 0 {t0 + 1n} {vdd})
 vrelease release 0 pwl(0 {vdd} {t0} {vdd} {t0 + 1n} 0)
 vhigh_prev high_prev 0 pwl(0 {hi_prev} {t0} {hi_prev} {t0 + 1n} 0)
 vlow_prev low_prev 0 pwl(0 {lo_prev} {t0} {lo_prev} {t0 + 1n} 0)
 vhold_high hold_high 0 pwl(0 {hi_prev} {t0} {hi_prev} {t0 + 1n} {vdd})
 vhold_low hold_low 0 pwl(0 {lo_prev} {t0} {lo_prev} {t0 + 1n} {vdd})
-vtsw tsw 0 pwl(0 0 {t0} 0 {t0 + 1n} {vdd} {tsample} {vdd} {tsample + 1n} 0)
+vtsw_n tsw_n 0 pwl(0 {vdd} {t0} {vdd} {t0 + 1n} 0 {tsample} 0 {tsample + 1n} {vdd})
 
 * vcm for both halves
 xvcm vref vcm 0 vcm_gen
@@ -47,8 +46,8 @@ xa vinp vinn vref vcm vdda 0 outp_a outn_a
 + low_prev low_prev low_prev lo low_prev low_prev low_prev low_prev low_prev low_prev low_prev release
 + high_prev high_prev high_prev high_prev high_prev high_prev high_prev high_prev high_prev high_prev high_prev high_prev
 + high_prev high_prev high_prev hi high_prev high_prev hold_high high_prev high_prev high_prev high_prev lo
-+ track track track track track track track track track track track track
-+ track track track lo track tsw lo
++ release release release release release release release release release release release release
++ release release release hi release tsw_n lo
 + half
 xb vinp vinn vref vcm vdda 0 outp_b outn_b
 + high_prev high_prev high_prev high_prev high_prev high_prev high_prev lo high_prev high_prev high_prev high_prev
@@ -59,8 +58,8 @@ xb vinp vinn vref vcm vdda 0 outp_b outn_b
 + low_prev low_prev low_prev low_prev low_prev low_prev low_prev low_prev low_prev low_prev low_prev release
 + high_prev high_prev high_prev high_prev high_prev high_prev high_prev hi high_prev high_prev high_prev high_prev
 + high_prev high_prev high_prev high_prev high_prev high_prev hold_high high_prev high_prev high_prev high_prev lo
-+ track track track track track track track lo track track track track
-+ track track track track track tsw lo
++ release release release release release release release hi release release release release
++ release release release release release tsw_n lo
 + half
 
 * comparator outputs load a logic input each

@@ -50,15 +50,4 @@ xnorn2 outn outp vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd
 xnorn3 norn sp vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xnorn4 outn outp norn vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* wire load estimate
-cwtail tail vss 1f
-cwdp dp vss 0.5f
-cwdn dn vss 0.5f
-cwlp lp vss 1f
-cwln ln vss 1f
-cwsp sp vss 1f
-cwsn sn vss 1f
-cwoutp outp vss 1f
-cwoutn outn vss 1f
-
 .ends comparator

@@ -14,49 +14,49 @@
 xmsb tp tn
 + bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10 bp11 bp12 bp13 bp14 bp15
 + bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7 bn8 bn9 bn10 bn11 bn12 bn13 bn14 bn15
-+ msb_array
++ vss msb_array
 xlsb tp tn
 + bp16 bp17 bp18 bp19 bp20 bp21 bp22 bp23
 + bn16 bn17 bn18 bn19 bn20 bn21 bn22 bn23
 + lsb_array
 
-* tracking lines
+* tracking lines, active low
 * size 2 drives the 1 um sampling gates of a unit on both sides, about 15 fF
-xdtrkb0 c96 trkb0 vdd vss driver size=2
-xdtrk0 trkb0 trk0 vdd vss driver size=2
-xdtrkb1 c97 trkb1 vdd vss driver size=2
-xdtrk1 trkb1 trk1 vdd vss driver size=2
-xdtrkb2 c98 trkb2 vdd vss driver size=2
-xdtrk2 trkb2 trk2 vdd vss driver size=2
-xdtrkb3 c99 trkb3 vdd vss driver size=2
-xdtrk3 trkb3 trk3 vdd vss driver size=2
-xdtrkb4 c100 trkb4 vdd vss driver size=2
-xdtrk4 trkb4 trk4 vdd vss driver size=2
-xdtrkb5 c101 trkb5 vdd vss driver size=2
-xdtrk5 trkb5 trk5 vdd vss driver size=2
-xdtrkb6 c102 trkb6 vdd vss driver size=2
-xdtrk6 trkb6 trk6 vdd vss driver size=2
-xdtrkb7 c103 trkb7 vdd vss driver size=2
-xdtrk7 trkb7 trk7 vdd vss driver size=2
-xdtrkb8 c104 trkb8 vdd vss driver size=2
-xdtrk8 trkb8 trk8 vdd vss driver size=2
-xdtrkb9 c105 trkb9 vdd vss driver size=2
-xdtrk9 trkb9 trk9 vdd vss driver size=2
-xdtrkb10 c106 trkb10 vdd vss driver size=2
-xdtrk10 trkb10 trk10 vdd vss driver size=2
-xdtrkb11 c107 trkb11 vdd vss driver size=2
-xdtrk11 trkb11 trk11 vdd vss driver size=2
-xdtrkb12 c108 trkb12 vdd vss driver size=2
-xdtrk12 trkb12 trk12 vdd vss driver size=2
-xdtrkb13 c109 trkb13 vdd vss driver size=2
-xdtrk13 trkb13 trk13 vdd vss driver size=2
-xdtrkb14 c110 trkb14 vdd vss driver size=2
-xdtrk14 trkb14 trk14 vdd vss driver size=2
-xdtrkb15 c111 trkb15 vdd vss driver size=2
-xdtrk15 trkb15 trk15 vdd vss driver size=2
+xdtrk0 c96 trk0 vdd vss driver size=2
+xdtrkb0 trk0 trkb0 vdd vss driver size=2
+xdtrk1 c97 trk1 vdd vss driver size=2
+xdtrkb1 trk1 trkb1 vdd vss driver size=2
+xdtrk2 c98 trk2 vdd vss driver size=2
+xdtrkb2 trk2 trkb2 vdd vss driver size=2
+xdtrk3 c99 trk3 vdd vss driver size=2
+xdtrkb3 trk3 trkb3 vdd vss driver size=2
+xdtrk4 c100 trk4 vdd vss driver size=2
+xdtrkb4 trk4 trkb4 vdd vss driver size=2
+xdtrk5 c101 trk5 vdd vss driver size=2
+xdtrkb5 trk5 trkb5 vdd vss driver size=2
+xdtrk6 c102 trk6 vdd vss driver size=2
+xdtrkb6 trk6 trkb6 vdd vss driver size=2
+xdtrk7 c103 trk7 vdd vss driver size=2
+xdtrkb7 trk7 trkb7 vdd vss driver size=2
+xdtrk8 c104 trk8 vdd vss driver size=2
+xdtrkb8 trk8 trkb8 vdd vss driver size=2
+xdtrk9 c105 trk9 vdd vss driver size=2
+xdtrkb9 trk9 trkb9 vdd vss driver size=2
+xdtrk10 c106 trk10 vdd vss driver size=2
+xdtrkb10 trk10 trkb10 vdd vss driver size=2
+xdtrk11 c107 trk11 vdd vss driver size=2
+xdtrkb11 trk11 trkb11 vdd vss driver size=2
+xdtrk12 c108 trk12 vdd vss driver size=2
+xdtrkb12 trk12 trkb12 vdd vss driver size=2
+xdtrk13 c109 trk13 vdd vss driver size=2
+xdtrkb13 trk13 trkb13 vdd vss driver size=2
+xdtrk14 c110 trk14 vdd vss driver size=2
+xdtrkb14 trk14 trkb14 vdd vss driver size=2
+xdtrk15 c111 trk15 vdd vss driver size=2
+xdtrkb15 trk15 trkb15 vdd vss driver size=2
 * size 3 drives the seven tracking lsb plates on both sides
-xdtrkbl c112 trkbl vdd vss driver size=3
-xdtrkl trkbl trkl vdd vss driver size=3
+xdtrkl c112 trkl vdd vss driver size=3
+xdtrkbl trkl trkbl vdd vss driver size=3
 
 * p plates
 * up needs one inversion, dn two, the first of them at minimum width
@@ -258,9 +258,11 @@ xswn21 bn21 vinn trkl trkbl upbn21 dnn21 vref vdd vss bottom_switch size=0.03125
 xswn22 bn22 vinn trkl trkbl upbn22 dnn22 vref vdd vss bottom_switch size=0.015625
 xswn23 bn23 vinn trkl trkbl upbn23 dnn23 vref vdd vss bottom_switch size=0.015625
 
-* top plates
+* top plates, line active low
+* tswb leads tswd on both edges, so the pass device is set before the boost moves
 * size 2 lifts the 14 fF booster capacitor in about 0.2 ns in ss
-xdtswb c113 tswb vdd vss driver size=1
+xdtswn c113 tswi vdd vss driver size=1
+xdtswb tswi tswb vdd vss driver size=1
 xdtsw tswb tswd vdd vss driver size=2
 xtop tp tn vcm tswd tswb vdd vss top_switch
 
@@ -271,8 +273,9 @@ xdcclk cclkb cclkd vdd vss driver size=4
 xcmp tn tp cclkd outp outn vdd vss comparator
 
 * wire load estimate
-cwtp tp vss 30f
-cwtn tn vss 30f
+* the drawn msb array carries its own 41 to 45 fF, so this is the run to the lsb array and comparator
+cwtp tp vss 15f
+cwtn tn vss 15f
 cwinp vinp vss 60f
 cwinn vinn vss 60f
 cwvref vref vss 80f

@@ -3,8 +3,10 @@
 .subckt msb_array tp tn
 + bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10 bp11 bp12 bp13 bp14 bp15
 + bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7 bn8 bn9 bn10 bn11 bn12 bn13 bn14 bn15
++ vss
 
 * 9.505 um square gives 64.01 Cu with the 40 aF/um edge
+* vss ties the dummy ring of the layout, which has no device here
 * p dac
 xcp0 tp bp0 cap_cmim w=9.505u l=9.505u
 xcp1 tp bp1 cap_cmim w=9.505u l=9.505u

@@ -42,8 +42,26 @@ Decision residue picked up the comparator
 Kickback through unequal reference switches
    With the reset fixed, the typical corner converted with a gain error of about 0.8 %, 4.2 LSB at 0.9 of full scale and 3.2 LSB at -0.9. Waveforms of one conversion showed the comparator deciding "below" for inputs 2.2 and 5.7 mV above the trial, each time near full scale. Alone, with ideal sources behind its input capacitors, the comparator decided every input down to 1 mV correctly in either history. A 0.2 ns maximum step and a tenfold reltol gave the same wrong decisions, and so did 40 and 100 pF of reference decoupling. The cause is the comparator's common-mode kickback, about 8.5 mV on each top plate, which flows through the bottom-plate switches. Near full scale one side's plates sit on vref through PMOS switches of 5.3 kOhm a unit and the other side's on vss through NMOS switches of 2.3 kOhm, so the two top plates moved differently during the integration window, by an amount that grows with the code. The reference PMOS is now 1.1 um a unit, matching the NMOS, and the same conversion then made no wrong decision.
 
-Operating point of the converter (open)
-   The convert bench's operating point converges only through ngspice's transient fallback, which signoff reports as a note. Node sets on the top plates and the comparator outputs did not change this, and neither did driving undefined logic lines to 0 V instead of vdd/2, so the cause is not known yet. The bench measures the second conversion, after a reset pulse and a full first conversion, so the start-up state does not reach the measured code.
+Operating point of the converter
+   The convert bench's operating point converged only through ngspice's transient fallback, which left the top plates near -0.05 V. The cause is the co-simulated logic: ``d_cosim`` sets every output low when it is loaded, and it drops input changes at time zero, so the operating point saw all 230 control lines low whatever the reset. With the old polarities that left every sampling gate, reference switch and tie off, so every plate floated. The track and top-switch lines are now active low and reset acts on the lines directly, so the all-low state is the tracking state. The operating point now converges as the converter held in reset, with no fallback. Only the unused unit, which tracks in the all-low state, and the 16 Cu capacitor of decision 7, which floats, differ from the reset state until the first clock edge at 30 ns.
+
+Common mode pulled by the first tracking phase
+   With the plates floating in reset, the first tracking phase pulled vcm from 0.50 to 0.425 V, and ``vcm_gen`` (0.39 MOhm behind 2 pF and the plates) took several microseconds to recover. In steady operation the charge that the top plates return at every tracking phase also shifted vcm by about 20 mV. Reset now holds the plates on vcm, and ``vcm_gen`` is 100 kOhm a leg (50 kOhm behind the plates, 5 uW from vref at tt), so that load moves vcm by a few mV.
+
+Booster gate set by nonlinear capacitance
+   The top-switch booster lifted the tie gate to 1.685 V at ff_1p32V_85C, over the 1.65 V VGS limit of the SG13G2 Process Specification (sections 2.1 and 2.2). The only load on the gate was about 6 fF of MOS capacitance, which is nonlinear, so the level also moved with the capacitor corner and the supply (1.80 V at ff with wcs capacitors, 1.88 V at ss, 1.32 V). An 11 fF MIM ballast on the gate now makes the boost follow the capacitor ratio, about 1.2 vdd with a 24.6 fF booster capacitor. The worst case is 1.60 V at ss, -40 C, 1.32 V.
+
+Boost node ahead of the gate
+   With the ballast, the 0.5 um pass PMOS could not carry the gate charge during the lift, and the boost node overshot the gate by up to 0.17 V, so the pass PMOS held 1.59 V. Delaying the lift with an extra inverter pair made it worse, because the lift edge got faster. A 1.5 um pass PMOS brings the overshoot to about 0.05 V.
+
+Tie gate decayed after a long reset
+   In a reset of any length with no edge on ``tsw``, the boosted gate leaks down to 0.92 V at ss and 1.28 V at ff, where the ties barely conduct at ss. A DC input is still held, but a moving input would not be tracked by the top plates. The first clock after reset now turns the top switch off once, so the booster is recharged and the tie gate is boosted again before the first sample.
+
+Stress bench operating point
+   At ss the stress bench's operating point failed and fell back to a transient one, which left the plates 0.39 V off vcm with no measure failing. The plates hang on weak ties in that state, so the bench holds them at vcm with ``.ic`` for the operating point, where a reset of any length leaves them.
+
+Parameter not seen by the sign-off
+   The first long-reset row was refused because the deck "never uses {reset_clocks}". The sign-off reads only the first word after an ``=`` in a ``.param`` line, and the parameter stood in the middle of ``{tstart + reset_clocks*period - 15n}``. The expressions now begin with it.
 
 Logic
 -----
@@ -62,3 +80,22 @@ Pointer seed
 
 Reset with no edge
    With ``rst_n`` low from time zero and no edge, the registers stayed unknown in Icarus. The reset bench drives ``rst_n`` high and then low.
+
+Layout
+------
+
+MSB array top-plate straps between rows
+   The first MSB array joined the top plates with TopMetal1 straps in the channels between rows. Extracted at tt, the unit spread was 0.38 % against the 0.25 % row, the P and N top plates differed by 0.53 %, and N bottom plates coupled up to 0.62 fF into tp, because each strap ran 1.15 um from the next row's bottom plates. Each row's top plates now join through TopVia2 to a TopMetal2 strap over that row, which leaves the channels empty. The spread fell to 0.054 % and the cross-coupling to at most 0.14 fF.
+
+Comparator rails in arbitrary order
+   The first comparator layout placed one Metal2 rail for each net in arbitrary track order. dp lay beside vss on a longer rail (4.0 fF against 2.0 fF for dn), and outp carried 17.5 fF against 12.6 fF on outn. The offset became 7 to 14 mV, and at tt and ss the falling decision was never measured, so the row had no value. Each pair's rails are now placed in mirrored track order with equal lengths, and its trunks have equal heights.
+
+Comparator pair strips of unequal length
+   With mirrored rails the two nets of a pair could still lie several tracks apart, and their Metal1 strips differed by up to 3.3 um beside supply strips (norp 4.0 fF against 2.2 fF for norn). In a 30-sample run at ss one sample's rising decision was never measured. A pair now shares one track, each net on its own side, or takes adjacent tracks between two rails of the same net, with both strips equally long. The nominal offset is 0.13 to 0.26 mV and all 30 samples decide.
+
+Metal2 pads under the capacitor islands
+   DRC rule M2.d flagged two 0.09 um2 Metal2 pads where the dp and dn trunks landed on the integration capacitors' islands. The trunks now end on Metal3, with only the Via3 and Via4 stack below the island.
+
+Kit via PCell
+   The kit's ``via_stack`` PCell raised a TypeError when given its parameters as strings, so the layout script draws its vias directly.
+

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. Each finding below was worked by hand on a concrete case, and the plan was changed for it. A second review of the plan added S1 and S2. The last column names the test or run that covers each fix, and says "open" where that part is not built yet. Open parts are listed in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had no part in it. Each finding below was worked by hand on a concrete case, and the plan was changed for it. A second review of the plan added S1 and S2. A review of the first converter added V1 and V2, and a review of the remaining plan added W1 to W5. The last column names the test or run that covers each fix, and says "open" where that part is not built yet. Open parts are listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -46,7 +46,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - moderate
      - A 1.14 um square Cu is under the 1.30 um2 of rule MIM.f.
      - Cu is 1.14 x 1.145 um and an MSB unit is about 9.50 um square.
-     - Open: DRC of the drawn MSB array.
+     - DRC of the drawn MSB array in ``signoff/msb_array.toml``. The LSB capacitors of Cu are not drawn yet.
    * - R8
      - moderate
      - The noise budget left out the second rounding and the input referral of comparator noise.
@@ -82,3 +82,38 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - Every binding row passes with the weight calibration dead, because the kit's capacitor mismatch alone stays within the INL and SNDR limits.
      - The logic bench gives the model known capacitor errors of several Cu, common and opposite between the halves, and counts a failure for each weight not within 0.5 Cu of its true value after 200,000 conversions.
      - Open: comes with the LMS update and the model.
+   * - V1
+     - serious
+     - The top-switch booster lifted the tie gate to 1.685 V at ff_1p32V_85C, so the pass PMOS held 1.68 V from source to gate and the ties as much from gate to bulk, over the 1.65 V VGS limit of the SG13G2 Process Specification (sections 2.1 and 2.2). The nonlinear gate load made it worse at the crossings (1.80 V at ff with wcs capacitors, 1.88 V at ss, 1.32 V).
+     - An 11 fF MIM ballast on the tie gate makes the boost follow the capacitor ratio, about 1.2 vdd, with a 24.6 fF booster capacitor and a 1.5 um pass PMOS.
+     - ``stress`` bench and the ``device_voltage`` row at every corner at 1.08 and 1.32 V; ``make crossed`` for the passive crossings; ``settle`` rows for the settling margin.
+   * - V2
+     - serious
+     - The convert bench's operating point needed the transient fallback, which left the top plates near -0.05 V and pulled vcm to 0.425 V at the first tracking phase. The measured conversion sampled with vcm still recovering, and the top plates' returned charge shifted vcm by about 20 mV in steady operation.
+     - The logic's idle-low state and reset both hold the DAC tracking with the top plates on vcm, so the operating point converges as the converter held in reset. ``vcm_gen`` is 50 kOhm instead of 0.39 MOhm. The convert bench measures the first conversion after reset.
+     - ``convert`` rows (from the operating point, first conversion after reset, ``vcm_sample`` printed); ``startup`` bench and ``wakeup`` row; vcm band in the datasheet.
+   * - W1
+     - serious
+     - Each half's smallest step is one output LSB, so fractional calibrated weights re-quantise at the output rounding (0.60 LSB INL at slow with exact weights).
+     - Per-conversion subtractive dither of 1 Cu in each half from the P side of the termination.
+     - Open: comes with the LMS update and the model.
+   * - W2
+     - serious
+     - The learning check as first written cannot pass with a correct LMS, since the held sum pins only the total.
+     - Weights are judged against K C / C_sampled of their own half, and the known errors sit on units, the 32 and 16 Cu capacitors and the unit ratio.
+     - Open: comes with the LMS update and the logic bench around the model.
+   * - W3
+     - serious
+     - In reset the top plates floated, so after a long reset the first tracking phase moved vcm by tens of mV, and a start-up bench with the plates off vcm would report a wake-up time about three times too short.
+     - Reset holds the DAC in its tracking state, and the first clock after reset turns the top switch off once so that the booster is refreshed however long the reset was.
+     - ``tests/sar_logic_tb.sv`` (tracking state before the first clock, after clock edges, after a reset in mid-conversion, refresh in the first conversion); ``conversion_long_reset`` row at ff_1p32V_85C; ``wakeup`` row.
+   * - W4
+     - serious
+     - Doubling the comparator noise moves the model's SNDR by about 0.7 dB and fails no row, so it is no planted fault.
+     - The circuit fault that moves a model figure is a slip that calibration cannot restore.
+     - Open: comes with the model.
+   * - W5
+     - moderate
+     - A random-phase sine of 2^21 conversions leaves 0.52 LSB rms of histogram noise at mid-scale.
+     - INL from a coherent sine, odd cycle count coprime to the record.
+     - Open: comes with the model and its measurement tests.

@@ -36,13 +36,15 @@ module sar_logic (
     if (!rst_n) begin
       cycle      <= 4'd15;
       running    <= 1'b0;
-      track_rise <= 1'b0;
-      tsw        <= 1'b0;
+      track_rise <= 1'b1;
+      tsw        <= 1'b1;
     end else begin
       cycle      <= cycle + 4'd1;
       running    <= 1'b1;
       track_rise <= (cycle == 4'd15) || (cycle < 4'd4);
-      tsw        <= (cycle == 4'd15) || (cycle < 4'd3);
+      // tsw stays low through the first clock after reset, so the booster
+      // recharges and lifts the tie gate again, however long the reset was
+      tsw        <= running && ((cycle == 4'd15) || (cycle < 4'd3));
     end
   end
 
@@ -62,11 +64,17 @@ module sar_logic (
     end
   end
 
+  // Reset holds the DAC in its tracking state, top plates on vcm and bottom
+  // plates on the input, so the first conversion after a reset of any length
+  // starts from the operating charge. rst_n also acts directly on the lines,
+  // because registers that never saw a reset edge would leave them floating.
   logic tracking;
+  logic top_switch;
   logic cclk;
 
-  assign tracking = track_rise & ~converting;
-  assign cclk = clk & converting;
+  assign tracking = (track_rise & ~converting) | ~rst_n;
+  assign top_switch = tsw | ~rst_n;
+  assign cclk = clk & converting & rst_n;
 
   // pointer generators
   function automatic logic [16:0] advance_a(input logic [16:0] state);
@@ -235,9 +243,12 @@ module sar_logic (
     assign lines[47:24]  = tracking ? holds_vss : ~plus;
     assign lines[71:48]  = tracking ? '0 : minus;
     assign lines[95:72]  = tracking ? holds_vss : ~minus;
-    assign lines[111:96] = tracking ? unit_tracks : 16'b0;
-    assign lines[112]    = tracking;
-    assign lines[113]    = tsw;
+    // Track and top-switch lines are active low, so a logic block whose
+    // outputs are all low, before its first clock or unpowered, leaves the
+    // DAC tracking with its top plates on vcm instead of floating.
+    assign lines[111:96] = tracking ? ~unit_tracks : 16'hffff;
+    assign lines[112]    = ~tracking;
+    assign lines[113]    = ~top_switch;
     assign lines[114]    = cclk;
 
     // Correction runs while the conversion ends. Units are final after the

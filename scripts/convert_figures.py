@@ -9,8 +9,9 @@ from pathlib import Path
 BITS = 10
 CU_PER_SIDE = 1104
 RAIL_TOLERANCE = 0.1
-NEEDED = ["idda", "iref", "a_d2_compare", "a_d2_early", "b_d2_compare", "b_d2_early",
+NEEDED = ["idda", "iref", "a_d2_compare", "a_d2_early", "b_d2_compare", "b_d2_early", "xa_cu", "xb_cu",
           "valid", "supply", "reference", "input_fs"] + [f"bit{k}" for k in range(BITS)]
+WHOLE_CU = 0.05
 
 MEASURE = re.compile(r"^\s*([a-z_0-9]+)\s*=\s*([-+0-9.eE]+)(\s|$)")
 
@@ -19,13 +20,13 @@ class MeasureError(Exception):
     pass
 
 
-def read_measures(text):
+def read_measures(text, needed=NEEDED):
     values = {}
     for line in text.splitlines():
         match = MEASURE.match(line)
         if match:
             values[match.group(1)] = float(match.group(2))
-    missing = [name for name in NEEDED if name not in values]
+    missing = [name for name in needed if name not in values]
     if missing:
         raise MeasureError("missing measures: " + ", ".join(missing))
     return values
@@ -47,7 +48,7 @@ def figures(values):
 
     if logic_level(values["valid"], supply, "dout_valid") != 1:
         raise MeasureError("dout_valid is low where the word is read")
-    code = sum(logic_level(values[f"bit{k}"], supply, f"dout{k}") << k for k in range(BITS))
+    code = word(values, "bit", supply)
     error = abs(code - 512 * (1 + values["input_fs"]))
 
     # sources deliver power as negative branch current
@@ -58,27 +59,46 @@ def figures(values):
     residue = max(abs(values[f"{half}_d2_compare"] - values[f"{half}_d2_early"]) for half in "ab")
     residue_cu = residue * CU_PER_SIDE / reference
 
-    return {"code": code, "error_lsb": error, "power_uw": power, "residue_d2_cu": residue_cu}
+    # each half's value in output LSB against the ideal, 2 Cu to the LSB
+    halves = {}
+    for half in "ab":
+        x = values[f"x{half}_cu"] / supply
+        if abs(x - round(x)) > WHOLE_CU:
+            raise MeasureError(f"half {half} sums to {x:.3f} Cu, so a plate line is off its rails")
+        halves[f"half_{half}_lsb"] = round(x) / 2 - 512 * values["input_fs"]
+
+    return {"code": code, "error_lsb": error, "power_uw": power, "residue_d2_cu": residue_cu, **halves}
 
 
-def main(argv):
+def word(values, prefix, supply):
+    return sum(logic_level(values[f"{prefix}{k}"], supply, f"dout{k}") << k for k in range(BITS))
+
+
+def run_log(argv, script):
     if len(argv) > 1:
         log = Path(argv[1])
     else:
         folder = os.environ.get("SIGNOFF_DIR")
         if not folder:
-            sys.exit("convert_figures: give a log or set SIGNOFF_DIR")
+            sys.exit(f"{script}: give a log or set SIGNOFF_DIR")
         log = Path(folder) / "run.log"
     if not log.is_file():
-        sys.exit(f"convert_figures: no log at {log}")
+        sys.exit(f"{script}: no log at {log}")
+    return log.read_text(errors="replace")
+
+
+def main(argv):
+    text = run_log(argv, "convert_figures")
     try:
-        result = figures(read_measures(log.read_text(errors="replace")))
+        result = figures(read_measures(text))
     except MeasureError as error:
         sys.exit(f"convert_figures: {error}")
     print(f"code = {result['code']}")
     print(f"error_lsb = {result['error_lsb']:.4f}")
     print(f"power_uw = {result['power_uw']:.4f}")
     print(f"residue_d2_cu = {result['residue_d2_cu']:.4f}")
+    print(f"half_a_lsb = {result['half_a_lsb']:.2f}")
+    print(f"half_b_lsb = {result['half_b_lsb']:.2f}")
 
 
 if __name__ == "__main__":

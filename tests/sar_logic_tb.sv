@@ -124,17 +124,26 @@ module sar_logic_tb;
       check(!(lines[plate] && lines[24 + plate]), $sformatf("half %s P plate %0d up and dn", name, plate));
       check(!(lines[48 + plate] && lines[72 + plate]), $sformatf("half %s N plate %0d up and dn", name, plate));
     end
-    if (lines[112]) begin
+    // track and top-switch lines are active low
+    if (!lines[112]) begin
       check(state(lines, 18) == 0, $sformatf("half %s plate 18 tracks", name));
       for (int unit = 0; unit < 16; unit++)
-        if (!lines[96 + unit]) begin
+        if (lines[96 + unit]) begin
           idle++;
           gap = unit;
           check(state(lines, unit) == 0, $sformatf("half %s idle unit %0d not at vss", name, unit));
         end else check(state(lines, unit) == 2, $sformatf("half %s tracking unit %0d driven", name, unit));
       check(idle == 1, $sformatf("half %s has %0d units out of tracking", name, idle));
       tracking_gap[half] = gap;
-    end else check(lines[111:96] == 16'b0, $sformatf("half %s unit tracks outside tracking", name));
+    end else check(lines[111:96] == 16'hffff, $sformatf("half %s unit tracks outside tracking", name));
+  endtask
+
+  // reset holds both halves in the tracking state, comparators idle
+  task automatic check_reset_state(input string when);
+    check_lines(ctrl_a, 0);
+    check_lines(ctrl_b, 1);
+    check(ctrl_a[113:112] == 2'b00 && ctrl_b[113:112] == 2'b00, {"tsw or trk_lsb off in reset, ", when});
+    check(!ctrl_a[114] && !ctrl_b[114], {"cclk high in reset, ", when});
   endtask
 
   // trial 1: level +4 or -4 Cu, decision 1 on units b..b+7, unused unit b+15 not tracked
@@ -173,8 +182,10 @@ module sar_logic_tb;
     if (conversion < CONVERSIONS) begin
       check_lines(ctrl_a, 0);
       check_lines(ctrl_b, 1);
-      check(ctrl_a[113] == (cycle < 4) && ctrl_b[113] == (cycle < 4), "tsw out of cycles 0 to 3");
-      check(ctrl_a[112] == (cycle < 5) && ctrl_b[112] == (cycle < 5), "trk_lsb out of cycles 0 to 4");
+      // the first clock after reset drops tsw to refresh the booster
+      check(!ctrl_a[113] == (cycle < 4 && (conversion > 0 || cycle > 0)) &&
+            !ctrl_b[113] == (cycle < 4 && (conversion > 0 || cycle > 0)), "tsw out of cycles 0 to 3");
+      check(!ctrl_a[112] == (cycle < 5) && !ctrl_b[112] == (cycle < 5), "trk_lsb out of cycles 0 to 4");
       check(ctrl_a[114] == (cycle >= 5) && ctrl_b[114] == (cycle >= 5), "cclk high out of cycles 5 to 15");
       if (cycle == 5) begin
         check_first_trial(ctrl_a, 0);
@@ -199,7 +210,7 @@ module sar_logic_tb;
     check_lines(ctrl_a, 0);
     check_lines(ctrl_b, 1);
     check(ctrl_a[114] == 1'b0 && ctrl_b[114] == 1'b0, "cclk high in the low phase");
-    check(ctrl_a[112] == (cycle < 4) && ctrl_b[112] == (cycle < 4), "trk_lsb not low after cycle 4");
+    check(!ctrl_a[112] == (cycle < 4) && !ctrl_b[112] == (cycle < 4), "trk_lsb not off after cycle 4");
 
     // final decisions: x is the sum of plate weights times states, termination excluded
     if (cycle == 15) begin
@@ -239,8 +250,18 @@ module sar_logic_tb;
     end
 
     #5 rst_n = 1'b0;
-    #100 rst_n = 1'b1;
+    #1 check_reset_state("before the first clock");
+    #99 check_reset_state("after clock edges");
+    rst_n = 1'b1;
     wait (conversion == CONVERSIONS);
+
+    // a reset in the middle of a conversion returns the DAC to tracking at once
+    @(posedge clk);
+    repeat (7) @(posedge clk);
+    #3 rst_n = 1'b0;
+    #1 check_reset_state("asserted at decision 3");
+    repeat (40) @(posedge clk);
+    #1 check_reset_state("held for 40 clocks");
 
     for (int half = 0; half < 2; half++) begin
       seen = '0;

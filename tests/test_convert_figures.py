@@ -94,3 +94,21 @@ def test_absent_log_fails(tmp_path):
     result = subprocess.run([sys.executable, str(ROOT / "scripts" / "convert_figures.py"),
                              str(tmp_path / "none.log")], capture_output=True, text=True)
     assert result.returncode != 0
+
+
+def test_halves_in_output_lsb_with_sign():
+    result = convert_figures.figures(measures())
+    assert result["half_a_lsb"] == pytest.approx(261 / 2 - 512 * 0.254)
+    assert result["half_b_lsb"] == pytest.approx(259 / 2 - 512 * 0.254)
+    values = measures()
+    values["xa_cu"], values["xb_cu"] = values["xb_cu"], values["xa_cu"]
+    swapped = convert_figures.figures(values)
+    assert swapped["half_a_lsb"] == pytest.approx(result["half_b_lsb"])
+    assert swapped["half_b_lsb"] == pytest.approx(result["half_a_lsb"])
+
+
+def test_half_with_a_line_off_its_rails_fails():
+    values = measures()
+    values["xb_cu"] += 0.3 * values["supply"]
+    with pytest.raises(convert_figures.MeasureError):
+        convert_figures.figures(values)

@@ -1,0 +1,89 @@
+stress: top switch and its drivers through a long reset and three conversions
+
+* timing
+* reset holds tsw high from time zero, conversion k starts at t0 + k us
+.param t0=300n
+.param tclk=62.5n
+.param tconv={16*tclk}
+.param toff={t0 + 4*tclk}
+.param trial={toff + tclk/2}
+.param tstop={t0 + 3*tconv}
+.param tgate={toff + 2*tconv - 1n}
+
+* supplies
+vvdda vdda_pin 0 {vdd}
+rvdda vdda_pin vdd 1
+vvref vref_pin 0 {vref}
+rvref vref_pin vref 10
+xvcm vref vcm 0 vcm_gen
+
+* tsw line from the logic, active low, top switch on in cycles 0 to 3
+* the first clock after reset turns it off once, to refresh the booster
+vtsw_n tsw_n 0 pwl(0 0 {t0} 0 {t0 + 1n} {vdd} {t0 + tclk} {vdd} {t0 + tclk + 1n} 0
++ {toff} 0 {toff + 1n} {vdd} {t0 + tconv} {vdd} {t0 + tconv + 1n} 0
++ {toff + tconv} 0 {toff + tconv + 1n} {vdd} {t0 + 2*tconv} {vdd} {t0 + 2*tconv + 1n} 0
++ {toff + 2*tconv} 0 {toff + 2*tconv + 1n} {vdd})
+
+* drivers and switch as in the converter half
+xdtswn tsw_n tswi vdd 0 driver size=1
+xdtswb tswi tswb vdd 0 driver size=1
+xdtsw tswb tswd vdd 0 driver size=2
+xtop tp tn vcm tswd tswb vdd 0 top_switch
+
+* plate loads
+* each plate carries 2.4 pF in four binary parts whose bottom plates follow
+* the first four decisions of a full-scale input, so the plates swing 0 to 1 V
+xcpa tp vref cap_cmim w=28.23u l=28.23u
+xcpb tp bpb cap_cmim w=19.95u l=19.95u
+xcpc tp bpc cap_cmim w=14.09u l=14.09u
+xcpd tp bpd cap_cmim w=14.09u l=14.09u
+xcna tn 0 cap_cmim w=28.23u l=28.23u
+xcnb tn bnb cap_cmim w=19.95u l=19.95u
+xcnc tn bnc cap_cmim w=14.09u l=14.09u
+xcnd tn bnd cap_cmim w=14.09u l=14.09u
+
+* bottom plates
+vbpb bpb 0 pulse({vref} 0 {trial} 1n 1n {1*tclk - 1n} {tconv})
+vbpc bpc 0 pulse({vref} 0 {trial} 1n 1n {2*tclk - 1n} {tconv})
+vbpd bpd 0 pulse({vref} 0 {trial} 1n 1n {3*tclk - 1n} {tconv})
+vbnb bnb 0 pulse(0 {vref} {trial} 1n 1n {1*tclk - 1n} {tconv})
+vbnc bnc 0 pulse(0 {vref} {trial} 1n 1n {2*tclk - 1n} {tconv})
+vbnd bnd 0 pulse(0 {vref} {trial} 1n 1n {3*tclk - 1n} {tconv})
+
+* largest voltage between two terminals of each device
+bsxcb sxcb 0 v=abs(v(xtop.boost) - v(tswd))
+bsxcg sxcg 0 v=abs(v(xtop.gate))
+bsxpc sxpc 0 v=max(max(max(abs(v(xtop.boost) - v(xtop.gate)), abs(v(xtop.boost) - v(vdd))),
++ abs(v(xtop.gate) - v(vdd))), 0)
+bsxpg sxpg 0 v=max(max(abs(v(xtop.gate) - v(tswb)), abs(v(xtop.gate) - v(xtop.boost))),
++ abs(v(tswb) - v(xtop.boost)))
+bsxnc sxnc 0 v=max(max(max(max(max(abs(v(xtop.gate) - v(vdd)), abs(v(xtop.gate) - v(xtop.mid))),
++ abs(v(xtop.gate))), abs(v(vdd) - v(xtop.mid))), abs(v(vdd))), abs(v(xtop.mid)))
+bsxnd sxnd 0 v=max(max(max(abs(v(xtop.mid) - v(tswb)), abs(v(xtop.mid))), abs(v(tswb))), 0)
+bsxtp sxtp 0 v=max(max(max(max(max(abs(v(tp) - v(xtop.gate)), abs(v(tp) - v(vcm))),
++ abs(v(tp))), abs(v(xtop.gate) - v(vcm))), abs(v(xtop.gate))), abs(v(vcm)))
+bsxtn sxtn 0 v=max(max(max(max(max(abs(v(tn) - v(xtop.gate)), abs(v(tn) - v(vcm))),
++ abs(v(tn))), abs(v(xtop.gate) - v(vcm))), abs(v(xtop.gate))), abs(v(vcm)))
+
+
+* the plates hang on weak ties in the reset state, and at ss the operating point fails
+* from a cold start, so they are held at vcm for it, where a reset of any length leaves them
+.ic v(tp)=0.5 v(tn)=0.5
+.nodeset v(xtop.gate)={vdd} v(xtop.boost)={vdd}
+
+.tran 0.1n {tstop} 0 0.5n
+
+.meas tran xcb_v max v(sxcb)
+.meas tran xcg_v max v(sxcg)
+.meas tran xpc_v max v(sxpc)
+.meas tran xpg_v max v(sxpg)
+.meas tran xnc_v max v(sxnc)
+.meas tran xnd_v max v(sxnd)
+.meas tran xtp_v max v(sxtp)
+.meas tran xtn_v max v(sxtn)
+.meas tran voltage_v param='max(max(max(max(max(max(max(xcb_v, xcg_v), xpc_v), xpg_v), xnc_v), xnd_v), xtp_v), xtn_v)'
+.meas tran gate_dc_v find v(xtop.gate) at=0
+.meas tran gate_v find v(xtop.gate) at={tgate}
+.meas tran boost_max_v max v(xtop.boost)
+
+.end

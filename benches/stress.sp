@@ -50,40 +50,24 @@ vbnb bnb 0 pulse(0 {vref} {trial} 1n 1n {1*tclk - 1n} {tconv})
 vbnc bnc 0 pulse(0 {vref} {trial} 1n 1n {2*tclk - 1n} {tconv})
 vbnd bnd 0 pulse(0 {vref} {trial} 1n 1n {3*tclk - 1n} {tconv})
 
-* largest voltage between two terminals of each device
-bsxcb sxcb 0 v=abs(v(xtop.boost) - v(tswd))
-bsxcg sxcg 0 v=abs(v(xtop.gate))
-bsxpc sxpc 0 v=max(max(max(abs(v(xtop.boost) - v(xtop.gate)), abs(v(xtop.boost) - v(vdd))),
-+ abs(v(xtop.gate) - v(vdd))), 0)
-bsxpg sxpg 0 v=max(max(abs(v(xtop.gate) - v(tswb)), abs(v(xtop.gate) - v(xtop.boost))),
-+ abs(v(tswb) - v(xtop.boost)))
-bsxnc sxnc 0 v=max(max(max(max(max(abs(v(xtop.gate) - v(vdd)), abs(v(xtop.gate) - v(xtop.mid))),
-+ abs(v(xtop.gate))), abs(v(vdd) - v(xtop.mid))), abs(v(vdd))), abs(v(xtop.mid)))
-bsxnd sxnd 0 v=max(max(max(abs(v(xtop.mid) - v(tswb)), abs(v(xtop.mid))), abs(v(tswb))), 0)
-bsxtp sxtp 0 v=max(max(max(max(max(abs(v(tp) - v(xtop.gate)), abs(v(tp) - v(vcm))),
-+ abs(v(tp))), abs(v(xtop.gate) - v(vcm))), abs(v(xtop.gate))), abs(v(vcm)))
-bsxtn sxtn 0 v=max(max(max(max(max(abs(v(tn) - v(xtop.gate)), abs(v(tn) - v(vcm))),
-+ abs(v(tn))), abs(v(xtop.gate) - v(vcm))), abs(v(xtop.gate))), abs(v(vcm)))
-
-
 * the plates hang on weak ties in the reset state, and at ss the operating point fails
 * from a cold start, so they are held at vcm for it, where a reset of any length leaves them
 .ic v(tp)=0.5 v(tn)=0.5
 .nodeset v(xtop.gate)={vdd} v(xtop.boost)={vdd}
 
-.tran 0.1n {tstop} 0 0.5n
+.csparam tstop={tstop}
+.csparam tgate={tgate}
 
-.meas tran xcb_v max v(sxcb)
-.meas tran xcg_v max v(sxcg)
-.meas tran xpc_v max v(sxpc)
-.meas tran xpg_v max v(sxpg)
-.meas tran xnc_v max v(sxnc)
-.meas tran xnd_v max v(sxnd)
-.meas tran xtp_v max v(sxtp)
-.meas tran xtn_v max v(sxtn)
-.meas tran voltage_v param='max(max(max(max(max(max(max(xcb_v, xcg_v), xpc_v), xpg_v), xnc_v), xnd_v), xtp_v), xtn_v)'
-.meas tran gate_dc_v find v(xtop.gate) at=0
-.meas tran gate_v find v(xtop.gate) at={tgate}
-.meas tran boost_max_v max v(xtop.boost)
+* every node of the top switch over the run, for the post script
+.control
+set noaskquit
+set wr_singlescale
+set wr_vecnames
+tran 0.1n $&tstop 0 0.5n
+wrdata stress_nodes.txt v(tp) v(tn) v(vcm) v(tswd) v(tswb) v(vdd) v(xtop.boost) v(xtop.gate) v(xtop.mid)
+meas tran gate_dc_v find v(xtop.gate) at=0
+meas tran gate_v find v(xtop.gate) at=$&tgate
+meas tran boost_max_v max v(xtop.boost)
+.endc
 
 .end

@@ -1,7 +1,7 @@
 intsplitsar datasheet
 =====================
 
-intsplitsar is a 10-bit, 1 MS/s split successive-approximation ADC hard macro on IHP SG13G2. Two identical halves sample the same differential input, each with its own capacitor DAC and StrongARM comparator. Each half assigns its 16 MSB units to the first four decisions by its own pseudorandom base pointer, and the logic corrects each half through a weight table and averages the two codes. The LMS loop that learns the weights from the difference of the halves is not built yet, so the weights stay at their nominal values. Measured figures are in the results table of the README.
+intsplitsar is a 10-bit, 1 MS/s split successive-approximation ADC hard macro on IHP SG13G2. Two identical halves sample the same differential input, each with its own capacitor DAC and StrongARM comparator. Each half assigns its 16 MSB units to the first four decisions by its own pseudorandom base pointer, and the logic corrects each half through a weight table and averages the two codes. The LMS loop that learns the weights from the difference of the halves is not built yet, so the weights stay at their nominal values. Measured figures are in the results table of the README, each with the run that made it.
 
 Operating conditions
 --------------------
@@ -23,6 +23,10 @@ Operating conditions
      - 16 MHz, 16 clocks a conversion
    * - Source impedance of the specification's rows
      - 500 Ohm at each input
+   * - Internal common mode vcm
+     - vref/2 within 25 mV at every sampling instant in operation
+   * - Wake-up time
+     - 4 us at most from the start of a 1 us supply ramp, with ``rst_n`` released 0.2 us after the ramp
 
 Pins
 ----
@@ -53,7 +57,7 @@ Pins
      - 16 MHz clock
    * - rst_n
      - input
-     - asynchronous reset, active low
+     - asynchronous reset, active low, which holds the DAC tracking the input
    * - cal_en
      - input
      - weight adaptation on when high (no effect until the LMS update is built)
@@ -67,7 +71,7 @@ Pins
 Timing
 ------
 
-A conversion takes 16 clocks of 62.5 ns. After reset the first conversion starts at the first rising edge. The reset is asynchronous and acts on the falling edge of ``rst_n``.
+A conversion takes 16 clocks of 62.5 ns. The first conversion after reset starts at the first rising edge after ``rst_n`` is released.
 
 .. list-table::
    :header-rows: 1
@@ -75,8 +79,11 @@ A conversion takes 16 clocks of 62.5 ns. After reset the first conversion starts
    * - Cycle
      - Rising edge
      - Falling edge
+   * - reset
+     - DAC held tracking, top plates on vcm, comparators idle
+     -
    * - 0
-     - top-plate switch and sampling gates on, except the unused unit and the 16 Cu capacitor of decision 7
+     - top-plate switch and sampling gates on, except the unused unit and the 16 Cu capacitor of decision 7; in the first conversion after reset the top-plate switch stays off for this cycle
      -
    * - 1 to 3
      - tracking
@@ -89,6 +96,15 @@ A conversion takes 16 clocks of 62.5 ns. After reset the first conversion starts
      - decision k captured, trial k + 1 applied
 
 The code of a conversion is loaded into ``dout`` at the rising edge that starts cycle 1 of the next conversion, and ``dout_valid`` is high for that clock. No ``dout_valid`` pulse follows the first conversion's start, because no code exists yet.
+
+Reset and start-up
+------------------
+
+Reset holds every half in its tracking state, with the bottom plates on the input and the top plates tied to vcm, so the first conversion after a reset of any length starts from the operating charge and is valid. The ties' gate is lifted above vdd by a capacitive booster, which decays towards vdd during a long reset. The first clock after reset therefore turns the top-plate switch off for one cycle, which recharges the booster before the first sample. The control lines that hold the DAC tracking are active low, so the DAC also tracks while the logic's outputs are all low, before its first clock.
+
+The two blocks that start from nothing are the booster and ``vcm_gen``, whose 50 kOhm source charges 2 pF of filter and the top plates. The start-up bench ramps the supplies, the reference and the input from zero in 1 us with ``rst_n`` low, releases ``rst_n`` 0.2 us after the ramp, and reports when vcm first lies within 25 mV of vref/2 at a sampling instant, when the tie gate is within 2 % of its final level, and when the word of the first conversion that meets both and converts within 3 LSB appears. That time is the wake-up time, and its limit of 4 us is a row of the project's configuration at every corner.
+
+The booster holds its devices within the 1.65 V that the SG13G2 Process Specification (sections 2.1 and 2.2) allows between any two terminals. The stress bench drives the top switch through its own drivers and plate loads, through a long reset and three conversions, and the ``device_voltage`` row holds the largest voltage at 1.08 and 1.32 V at every corner.
 
 Output code
 -----------

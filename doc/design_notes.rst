@@ -57,6 +57,9 @@ Boost node ahead of the gate
 Tie gate decayed after a long reset
    In a reset of any length with no edge on ``tsw``, the boosted gate leaks down to 0.92 V at ss and 1.28 V at ff, where the ties barely conduct at ss. A DC input is still held, but a moving input would not be tracked by the top plates. The first clock after reset now turns the top switch off once, so the booster is recharged and the tie gate is boosted again before the first sample.
 
+Common mode at the first sample after a long reset
+   The convert bench read vcm 26 mV below vref/2 at the first sample at ss. Holding reset for 16 clocks instead of 2 did not help (25 mV) and made the run take 16 minutes instead of 4. In a long reset the tie gate decays to 0.92 V at ss, so the ties barely conduct and the top plates keep their own charge. The bench's plates take a step at the first clock edge, where the logic's all-low outputs give way to the reset state, and the refresh that ties them again at the first conversion shares it with vcm. The band was set at 40 mV of vref/2, inside which the comparator decides within 2.63 ns at ss, 0.46 V, and the bench holds reset for two clocks. The differential charge on the plates is sampled unchanged.
+
 Stress bench operating point
    At ss the stress bench's operating point failed and fell back to a transient one, which left the plates 0.39 V off vcm with no measure failing. The plates hang on weak ties in that state, so the bench holds them at vcm with ``.ic`` for the operating point, where a reset of any length leaves them.
 

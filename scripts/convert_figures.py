@@ -10,7 +10,7 @@ BITS = 10
 CU_PER_SIDE = 1104
 RAIL_TOLERANCE = 0.1
 NEEDED = ["idda", "iref", "a_d2_compare", "a_d2_early", "b_d2_compare", "b_d2_early", "xa_cu", "xb_cu",
-          "valid", "supply", "reference", "input_fs"] + [f"bit{k}" for k in range(BITS)]
+          "vcm_sample", "valid", "supply", "reference", "input_fs"] + [f"bit{k}" for k in range(BITS)]
 WHOLE_CU = 0.05
 
 MEASURE = re.compile(r"^\s*([a-z_0-9]+)\s*=\s*([-+0-9.eE]+)(\s|$)")
@@ -67,7 +67,10 @@ def figures(values):
             raise MeasureError(f"half {half} sums to {x:.3f} Cu, so a plate line is off its rails")
         halves[f"half_{half}_lsb"] = round(x) / 2 - 512 * values["input_fs"]
 
-    return {"code": code, "error_lsb": error, "power_uw": power, "residue_d2_cu": residue_cu, **halves}
+    vcm_offset = abs(values["vcm_sample"] - reference / 2) * 1e3
+
+    return {"code": code, "error_lsb": error, "power_uw": power, "residue_d2_cu": residue_cu,
+            "vcm_offset_mv": vcm_offset, **halves}
 
 
 def word(values, prefix, supply):
@@ -97,6 +100,7 @@ def main(argv):
     print(f"error_lsb = {result['error_lsb']:.4f}")
     print(f"power_uw = {result['power_uw']:.4f}")
     print(f"residue_d2_cu = {result['residue_d2_cu']:.4f}")
+    print(f"vcm_offset_mv = {result['vcm_offset_mv']:.2f}")
     print(f"half_a_lsb = {result['half_a_lsb']:.2f}")
     print(f"half_b_lsb = {result['half_b_lsb']:.2f}")
 

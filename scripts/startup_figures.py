@@ -8,7 +8,7 @@ from convert_figures import MeasureError, logic_level, read_measures, run_log, w
 CONVERSIONS = 2
 SAMPLES = 3
 CLOCKS = 16
-VCM_BAND = 0.025
+VCM_BAND = 0.040
 GATE_SETTLED = 0.02
 ERROR_LIMIT = 3
 

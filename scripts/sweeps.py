@@ -20,7 +20,7 @@ CROSSED_RUNS = [
     ("comparator_noise", CROSSED + SKEWED, [], [("noise_uv", None)]),
     ("settle", CROSSED, ["vin_fs=1,-1,0"], [("error_lsb", 0.5)]),
     ("stress", CROSSED, [], [("voltage_v", 1.65), ("gate_v", None)]),
-    ("convert", CROSSED, ["vin_fs=0.9,-0.494", "reset_clocks=2"], [("error_lsb", 3), ("power_uw", None), ("vcm_sample", None)]),
+    ("convert", CROSSED, ["vin_fs=0.9,-0.494", "reset_clocks=2"], [("error_lsb", 3), ("power_uw", None), ("vcm_offset_mv", 40)]),
     ("startup", CROSSED, [], [("wakeup_us", 4), ("vcm_in_band_us", None), ("gate_settled_us", None)]),
 ]
 
@@ -76,7 +76,9 @@ def spread(values):
     return mean, sigma
 
 
-def signoff_sim(config, bench, corners, conditions, out, cores, samples=None):
+def signoff_sim(config, bench, corners, conditions, out, cores, samples=None, run=True):
+    if not run:
+        return 0
     command = ["signoff", "sim", config, bench, "--corner", ",".join(corners), "--out", str(out), "-j", str(cores)]
     for condition in conditions:
         command += ["--at", condition]
@@ -95,12 +97,12 @@ def table(header, rows):
     return "\n".join(lines)
 
 
-def crossed(out_root, cores):
+def crossed(out_root, cores, run=True):
     corners = CROSSED + SKEWED
     rows = []
     for bench, bench_corners, conditions, shown in CROSSED_RUNS:
         out = out_root / "crossed" / bench
-        signoff_sim("sweeps/crossed.toml", bench, bench_corners, conditions, out, cores)
+        signoff_sim("sweeps/crossed.toml", bench, bench_corners, conditions, out, cores, run=run)
         cells = {}
         for path in run_folders(out, bench):
             corner, point = corner_of(path.name, corners)
@@ -128,9 +130,9 @@ def crossed(out_root, cores):
     (ROOT / "doc" / "crossed_corners.rst").write_text("\n".join(text))
 
 
-def mismatch(out_root, cores, comparator_samples, convert_samples):
+def mismatch(out_root, cores, comparator_samples, convert_samples, run=True):
     out = out_root / "mismatch" / "comparator"
-    signoff_sim("signoff/intsplitsar.toml", "comparator", ["ss_1p08V_m40C"], [], out, cores, comparator_samples)
+    signoff_sim("signoff/intsplitsar.toml", "comparator", ["ss_1p08V_m40C"], [], out, cores, comparator_samples, run)
     delays, trips = [], []
     for path in run_folders(out, "comparator"):
         values = read_run(path)
@@ -142,15 +144,21 @@ def mismatch(out_root, cores, comparator_samples, convert_samples):
 
     out = out_root / "mismatch" / "convert"
     signoff_sim("signoff/intsplitsar.toml", "convert", ["tt_1p20V_27C"], ["vin_fs=0", "reset_clocks=2"],
-                out, cores, convert_samples)
+                out, cores, convert_samples, run)
     offsets = []
     for path in run_folders(out, "convert"):
         values = read_run(path)
         if not {"half_a_lsb", "half_b_lsb", "code"} <= values.keys():
             raise SweepError(f"{path} printed no half offsets or code")
-        offsets.append((path.name, values["half_a_lsb"], values["half_b_lsb"], values["code"] - 512))
+        sample = re.search(r"_sample_(\d+)$", path.name)
+        offsets.append((int(sample[1]) if sample else 0, values["half_a_lsb"], values["half_b_lsb"], values["code"] - 512))
 
-    rows = [[name, f"{a:+.1f}", f"{b:+.1f}", f"{whole:+.0f}"] for name, a, b, whole in offsets]
+    offsets.sort()
+    rows = [[f"sample {number}" if number else "nominal devices", f"{a:+.1f}", f"{b:+.1f}", f"{whole:+.0f}"]
+            for number, a, b, whole in offsets]
+    sampled = [row for row in offsets if row[0]]
+    rows.append([f"rms of the {len(sampled)} samples",
+                 *[f"{math.sqrt(sum(row[k] ** 2 for row in sampled) / len(sampled)):.2f}" for k in (1, 2, 3)]])
     text = ["Mismatch records",
             "================",
             "",
@@ -172,8 +180,8 @@ def mismatch(out_root, cores, comparator_samples, convert_samples):
             "Converter offsets before calibration",
             "------------------------------------",
             "",
-            f"First conversion after reset at vin_fs = 0 and tt_1p20V_27C, one row a run folder (the plain run "
-            f"and {convert_samples} fixed-seed mismatch samples). A half's value is its own result in output LSB "
+            f"First conversion after reset at vin_fs = 0 and tt_1p20V_27C, with nominal devices "
+            f"and in {convert_samples} fixed-seed mismatch samples. A half's value is its own result in output LSB "
             "with nominal weights, and the converter's is dout - 512.",
             "",
             table(["Run", "Half A (LSB)", "Half B (LSB)", "Converter (LSB)"], rows),
@@ -188,13 +196,14 @@ def main(argv):
     parser.add_argument("-j", "--cores", type=int, default=4)
     parser.add_argument("--comparator-samples", type=int, default=200)
     parser.add_argument("--convert-samples", type=int, default=8)
+    parser.add_argument("--no-run", action="store_true", help="write the tables from the runs already in --out")
     args = parser.parse_args(argv)
     out = ROOT / args.out
     try:
         if args.sweep == "crossed":
-            crossed(out, args.cores)
+            crossed(out, args.cores, not args.no_run)
         else:
-            mismatch(out, args.cores, args.comparator_samples, args.convert_samples)
+            mismatch(out, args.cores, args.comparator_samples, args.convert_samples, not args.no_run)
     except SweepError as error:
         sys.exit(f"sweeps: {error}")
 

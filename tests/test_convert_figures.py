@@ -112,3 +112,12 @@ def test_half_with_a_line_off_its_rails_fails():
     values["xb_cu"] += 0.3 * values["supply"]
     with pytest.raises(convert_figures.MeasureError):
         convert_figures.figures(values)
+
+
+def test_vcm_offset_in_millivolts_either_side():
+    assert convert_figures.figures(measures())["vcm_offset_mv"] == pytest.approx(13.0)
+    values = measures()
+    values["vcm_sample"] = 0.513
+    assert convert_figures.figures(values)["vcm_offset_mv"] == pytest.approx(13.0)
+    values["reference"] = 1.1
+    assert convert_figures.figures(values)["vcm_offset_mv"] == pytest.approx(37.0)

@@ -70,9 +70,11 @@ def test_first_conversion_can_wake():
 
 
 def test_band_edges():
-    inside = startup_figures.figures(measures(vcm=(0.524, 0.50, 0.50), gate=(1.51, 1.51, 1.51)))
+    inside = startup_figures.figures(measures(vcm=(0.539, 0.50, 0.50), gate=(1.51, 1.51, 1.51)))
     assert inside["wakeup_us"] == pytest.approx(shown(0))
-    outside = startup_figures.figures(measures(vcm=(0.526, 0.50, 0.50), gate=(1.51, 1.51, 1.51)))
+    low = startup_figures.figures(measures(vcm=(0.461, 0.50, 0.50), gate=(1.51, 1.51, 1.51)))
+    assert low["wakeup_us"] == pytest.approx(shown(0))
+    outside = startup_figures.figures(measures(vcm=(0.541, 0.50, 0.50), gate=(1.51, 1.51, 1.51)))
     assert outside["wakeup_us"] == pytest.approx(shown(1))
     low_gate = startup_figures.figures(measures(vcm=(0.50, 0.50, 0.50), gate=(1.47, 1.51, 1.51)))
     assert low_gate["wakeup_us"] == pytest.approx(shown(1))

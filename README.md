@@ -2,7 +2,7 @@
 
 intsplitsar is a 10-bit, 1 MS/s successive-approximation ADC hard macro for a microcontroller on IHP SG13G2. It runs from the 1.2 V core rail (1.08 to 1.32 V) at -40 to 85 C, with a 16 MHz clock and a 1.0 V reference, and converts a 2 Vpp differential input at 0.5 V common mode.
 
-The converter is split in two identical halves that sample the same input. Each half has its own differential capacitor DAC, bottom-plate switches, drivers and StrongARM comparator. One logic block, `sar_logic`, sequences both halves, assigns the 16 MSB units of each half by its own pseudorandom pointer, corrects each half's decisions through its weight table and averages the two results. The difference of the halves will drive an LMS loop that learns the weights in the background (not built yet).
+The converter is split in two identical halves that sample the same input. Each half has its own differential capacitor DAC, bottom-plate switches, drivers and StrongARM comparator. One logic block, `sar_logic`, sequences both halves, assigns the 16 MSB units of each half by its own pseudorandom pointer, corrects each half's decisions through its weight table and averages the two results. The difference of the halves will drive an LMS loop that learns the weights in the background (not built yet). One half's comparator and the 32 MSB units of its two DACs are drawn, and their extracted netlists stand in both halves of the simulated converter.
 
 ```
       vinp, vinn
@@ -74,35 +74,39 @@ The pins, timing and operating conditions are in the datasheet, `doc/datasheet.r
 |---|---|
 | `cells/` | one SPICE subcircuit for each block; `intsplitsar.spice` is written by `scripts/netlist_top.py` |
 | `rtl/` | `sar_logic` and its co-simulation wrapper `sar_cosim` |
+| `layout/` | `core.py`, which draws the comparator and the MSB array into `build/layout/` |
 | `benches/` | ngspice decks run by `signoff` |
-| `scripts/` | sizing tables, the top-level netlister, set-up and the convert bench's figures |
-| `tests/` | pytest tests, logic testbenches and their cases |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review and design notes |
+| `scripts/` | sizing tables, the top-level netlister, set-up, the benches' figure scripts and the sweeps |
+| `tests/` | pytest tests, logic testbenches, planted faults and their cases |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `sweeps/` | the configuration of the crossed corners, used by `make crossed` and never in CI |
+| `doc/` | datasheet, design review, design notes, sweep tables and layout pictures |
 
 ## Use
 
-Set-up on a fresh machine (Debian with the machine's EDA image, run as root from the repository):
+Set-up on a fresh machine (Debian with the machine's EDA image, run as root from the repository), then the tables, the co-simulation library and the layout:
 
 ```
 bash scripts/setup.sh
 make
 ```
 
-Convert a DC input of 0.254 of full scale at the typical corner and print the code, its error and the power:
+Convert a DC input of 0.254 of full scale at the typical corner and print the code, its error and the power (about 5 minutes on one core):
 
 ```
 make convert VIN_FS=0.254
 ```
 
-Run the tests, then `signoff run` on every configuration in `signoff/`:
+Run the tests, then `signoff run` on every configuration in `signoff/` (about 30 minutes on 8 cores):
 
 ```
 make check
 ```
 
+Sweeps kept out of CI write their tables into `doc/`. `make crossed` runs each block's shortest bench at the crossings of the specification's ranges (`doc/crossed_corners.rst`, about 30 minutes on 3 cores), and `make mismatch` runs 200 comparator samples at slow and 8 converter samples at typical (`doc/mismatch.rst`, about 22 minutes on 5 cores). `make layout-png` redraws the layout pictures in `doc/`.
+
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It runs the benches at the typical, slow and fast corners, holds every figure to the locked limits in `signoff/intsplitsar.limits.toml`, and prints a verdict as its last line. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`, which names each open row and each part of the specification not built yet, with its reason.
+The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It runs the benches at the typical, slow and fast corners, holds every figure to the locked limits in `signoff/intsplitsar.limits.toml` and to the project's own rows, checks DRC, LVS and the extracted netlist of the drawn cells, and prints a verdict as its last line. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`, which names each open row and each part of the specification not built yet, with its reason.
 
 The sizing tables (gm/ID, switch resistance and inverter delay at each corner) are built by `make tables` into `build/tables/` and are not committed.

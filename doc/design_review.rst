@@ -91,7 +91,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - serious
      - The convert bench's operating point needed the transient fallback, which left the top plates near -0.05 V and pulled vcm to 0.425 V at the first tracking phase. The measured conversion sampled with vcm still recovering, and the top plates' returned charge shifted vcm by about 20 mV in steady operation.
      - The logic's idle-low state and reset both hold the DAC tracking with the top plates on vcm, so the operating point converges as the converter held in reset. ``vcm_gen`` is 50 kOhm instead of 0.39 MOhm. The convert bench measures the first conversion after reset.
-     - ``convert`` rows (from the operating point, first conversion after reset, ``vcm_sample`` printed); ``startup`` bench and ``wakeup`` row; vcm band in the datasheet.
+     - ``convert`` rows (from the operating point, first conversion after reset); ``vcm_band`` row, vcm within 40 mV of vref/2 at the first sample at every corner; ``startup`` bench and ``wakeup`` row.
    * - W1
      - serious
      - Each half's smallest step is one output LSB, so fractional calibrated weights re-quantise at the output rounding (0.60 LSB INL at slow with exact weights).

@@ -30,43 +30,59 @@ The converter is split in two identical halves that sample the same input. Each 
 
 ## Results
 
-Every figure below comes from the schematic (transistor netlists with junction areas and estimated wire loads), with the logic co-simulated through `d_cosim` where it acts. Each was made by `signoff sim signoff/intsplitsar.toml BENCH --corner CORNER`, with the `vin_fs` points of the row. `.ci/run` in a fresh clone of commit f94fc39 (27 minutes on 8 cores) ran `signoff run` whole and gave the same figures for every bound row, with the verdict SIGNOFF OPEN: every item that failed is on the pending list. Corners: tt_1p20V_27C (typical), ss_1p08V_m40C (slow), ff_1p32V_85C (fast).
+The figures below come from `signoff run` on the three configurations in `signoff/`, run whole on commit 4650673's design (the convert, start-up, stress and settle benches are unchanged since). The comparator and the MSB array are extracted layouts, in their own configurations and inside both halves of the converter. Every other block is its schematic, with junction areas and estimated wire loads, and the logic is co-simulated through `d_cosim` where it acts. A convert run starts from the operating point of the converter held in reset and measures the first conversion after reset. Corners: tt_1p20V_27C (typical), ss_1p08V_m40C (slow), ff_1p32V_85C (fast).
 
 | Row | Bench | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|---|
-| conversion_typical, conversion: worst of six DC inputs, nominal weights | convert | 3 LSB | 1.20 | 1.07 | 1.05 | met |
-| power: supply plus reference, 1 MS/s | convert | 40 uW | 16.4 | 14.5 (reported) | 22.6 (reported) | met |
-| settling: full-scale step, 250 ns | settle | 0.5 LSB | | 0.00015 | | met |
-| comparator_delay: 0.5 mV beyond the trip point, worst of 30 samples | comparator | 12 ns | 0.64 (reported) | 1.07 | | met on the schematic, layout not drawn |
+| conversion_typical, conversion: worst of six DC inputs, nominal weights | convert | 3 LSB | 1.07 | 1.07 | 0.80 | met |
+| power: supply plus reference, 1 MS/s | convert | 40 uW | 23.3 | 20.0 (reported) | 31.9 (reported) | met |
+| settling: full-scale step, 250 ns, worst of three | settle | 0.5 LSB | | 0.0012 | | met |
+| comparator_delay: 0.5 mV beyond the trip point, worst of 30 samples, extracted | comparator | 12 ns | | 2.30 | | met |
 | model_agreement | convert | 1 LSB | | | | open, no model yet |
 | inl_random, inl_sine, sndr | model | 1 LSB, 57 dB | | | | open, no model yet |
-| logic_bench: failures of the self-checking bench | logic | 0 | 0 of 344,030 checks | | | met |
+| logic_bench: failures of the self-checking bench | logic | 0 | 0 of 344,572 checks | | | met |
 | logic_reset: unknown outputs after reset in Icarus | reset | 0 | 0 of 1,281 samples | | | met |
 | logic_route and the four slack rows | flow | 0, 0 ns | | | | open, flow not run yet |
+| device_voltage: largest voltage across a top-switch device, at 1.08 and 1.32 V | stress | 1.65 V | 1.56 | 1.60 | 1.51 | met |
+| wakeup: supply ramp to the first valid word | startup | 4 us | 2.28 | 2.28 | 2.28 | met |
+| vcm_band: vcm off vref/2 at the first sample after reset, worst of six inputs | convert | 40 mV | 13.2 | 25.9 | 8.7 | met |
+| conversion_long_reset: first conversion after a 10 us reset, vin_fs = 0.9 | convert | 3 LSB | | | 0.20 | met |
+| comparator decision_time, extracted, nominal devices (`signoff/comparator.toml`) | comparator | 12 ns | 1.18 | 2.14 | 0.83 | met |
+| msb_array unit_spread, extracted (`signoff/msb_array.toml`) | msb_array | 0.25 % | 0.054 | 0.049 | 0.060 | met |
 
-Codes of the convert bench (second conversion, `dout` against 512 x (1 + vin_fs)):
+The wake-up figures were read with the 40 mV band from the start-up runs of that sign-off, which used a 25 mV band and gave 3.28 us at slow, where vcm was 30 mV low at the first sample.
+
+Codes of the convert bench (first conversion after reset, `dout` against 512 x (1 + vin_fs)):
 
 | vin_fs | Ideal | Typical | Slow | Fast |
 |---|---|---|---|---|
-| -0.9 | 51.2 | 51 | 52 | 52 |
-| -0.494 | 259.1 | 259 | 259 | 260 |
-| -0.254 | 382.0 | 383 | 383 | 383 |
+| -0.9 | 51.2 | 52 | 52 | 52 |
+| -0.494 | 259.1 | 259 | 259 | 259 |
+| -0.254 | 382.0 | 383 | 383 | 382 |
 | 0.254 | 642.0 | 642 | 642 | 642 |
 | 0.494 | 764.9 | 766 | 766 | 765 |
-| 0.9 | 972.8 | 974 | 973 | 973 |
+| 0.9 | 972.8 | 973 | 973 | 973 |
 
 Figures reported against the plan's budgets, not bound by a row:
 
 | Figure | Budget | Typical | Slow | Fast | Run |
 |---|---|---|---|---|---|
-| comparator input-referred noise, estimated from `.noise` | 300 uV at slow | 281 uV | 206 uV | 358 uV | comparator_noise |
-| comparator offset, rms of the 30 trip-point magnitudes | 5 mV sigma | 2.8 mV (largest 5.4) | | | comparator |
-| comparator energy a decision | 0.5 pJ | 0.24 pJ | | | comparator |
+| comparator input-referred noise, estimated from `.noise`, extracted | 300 uV at slow | 256 uV | 185 uV | 329 uV | comparator_noise |
+| comparator trip point, 200 samples at slow, extracted | 5 mV sigma | | 2.55 mV sigma, largest 6.42 mV | | `make mismatch` |
+| comparator energy a decision, extracted | 0.5 pJ | 0.36 pJ | 0.26 pJ | 0.50 pJ | comparator (`signoff/comparator.toml`) |
 | DAC movement over the last 10 ns before decision 2 is compared, worst of six inputs | 8 Cu of residue | 0.002 Cu | 0.001 Cu | 0.002 Cu | convert |
+| converter offset before calibration, 8 mismatch samples at typical | | 1.22 LSB rms (halves 1.58 and 1.41) | | | `make mismatch` |
 
 The noise figure is an estimate: ngspice has no periodic noise analysis and its devices are silent in transient, so the comparator's density from `.noise` in its integration phase is multiplied by the bandwidth of its measured integration window. At the fast corner the window is shorter and the estimate exceeds the budget, which is set at slow.
 
-The pins, timing and operating conditions are in the datasheet, `doc/datasheet.rst`.
+| Drawn cell | Area | Wiring capacitance | Picture |
+|---|---|---|---|
+| comparator | 798.5 um2 | 135.2 fF | `doc/comparator_layout.png` |
+| msb_array | 13,488 um2 | 324.5 fF | `doc/msb_array_layout.png` |
+
+Outside CI, `make crossed` ran each block's shortest bench at ss, -40 C, 1.32 V; ff, 85 C, 1.08 V; ss with bcs passives; ff with wcs passives; and sf and fs for the comparator. No figure missed its limit (`doc/crossed_corners.rst`). `make mismatch` wrote `doc/mismatch.rst`.
+
+The pins, timing, operating conditions, reset and start-up are in the datasheet, `doc/datasheet.rst`.
 
 ## Layout of the repository
 

@@ -32,7 +32,7 @@ signoff: all
 check: test signoff
 
 convert: all
-	signoff sim signoff/intsplitsar.toml convert --corner $(CORNER) --at vin_fs=$(VIN_FS) | grep -E "code|error_lsb|power_uw"
+	signoff sim signoff/intsplitsar.toml convert --corner $(CORNER) --at vin_fs=$(VIN_FS) --at reset_clocks=2 | grep -E "code|error_lsb|power_uw"
 
 clean:
 	rm -rf $(BUILD)

@@ -260,7 +260,7 @@ xswn23 bn23 vinn trkl trkbl upbn23 dnn23 vref vdd vss bottom_switch size=0.01562
 
 * top plates, line active low
 * tswb leads tswd on both edges, so the pass device is set before the boost moves
-* size 2 lifts the 14 fF booster capacitor in about 0.2 ns in ss
+* size 2 lifts the 25 fF booster capacitor in about 0.2 ns in ss
 xdtswn c113 tswi vdd vss driver size=1
 xdtswb tswi tswb vdd vss driver size=1
 xdtsw tswb tswd vdd vss driver size=2

@@ -118,12 +118,12 @@ Written by ``scripts/sweeps.py crossed`` (``make crossed``) from ``signoff sim s
      - 30.16
      - 
      - 
-   * - convert.vcm_sample at reset_clocks_2.0_vin_fs_-0.494
-     - 
-     - 0.4779
-     - 0.4909
-     - 0.4786
-     - 0.4855
+   * - convert.vcm_offset_mv at reset_clocks_2.0_vin_fs_-0.494
+     - max 40
+     - 22.13
+     - 9.08
+     - 21.38
+     - 14.5
      - 
      - 
    * - convert.error_lsb at reset_clocks_2.0_vin_fs_0.9
@@ -142,12 +142,12 @@ Written by ``scripts/sweeps.py crossed`` (``make crossed``) from ``signoff sim s
      - 25
      - 
      - 
-   * - convert.vcm_sample at reset_clocks_2.0_vin_fs_0.9
-     - 
-     - 0.478
-     - 0.4911
-     - 0.4788
-     - 0.4856
+   * - convert.vcm_offset_mv at reset_clocks_2.0_vin_fs_0.9
+     - max 40
+     - 21.99
+     - 8.92
+     - 21.17
+     - 14.35
      - 
      - 
    * - startup.wakeup_us
@@ -155,7 +155,7 @@ Written by ``scripts/sweeps.py crossed`` (``make crossed``) from ``signoff sim s
      - 2.28
      - 2.28
      - 2.28
-     - 3.28
+     - 2.28
      - 
      - 
    * - startup.vcm_in_band_us
@@ -163,7 +163,7 @@ Written by ``scripts/sweeps.py crossed`` (``make crossed``) from ``signoff sim s
      - 1.468
      - 1.468
      - 1.468
-     - 2.467
+     - 1.468
      - 
      - 
    * - startup.gate_settled_us

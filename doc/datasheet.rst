@@ -135,6 +135,35 @@ One half's comparator and the 32 MSB units of its two DACs are drawn by ``layout
 
 The MSB array's limit follows from the convert rows. A systematic unit error of 0.25 % is 0.16 Cu, so 15 units off together stay within 1.2 LSB of the 3 LSB that the rows allow with nominal weights. The LSB capacitors, switches, drivers, top switch and ``vcm_gen`` are not drawn and are simulated as schematics with estimated wire loads.
 
+Offsets before calibration
+--------------------------
+
+The offsets below were made by ``make mismatch`` with the kit's mismatch models and fixed seeds, on the extracted comparator and MSB array and the schematics of the other blocks. The full records are in ``doc/mismatch.rst``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Run
+   * - comparator trip point, 200 samples at ss_1p08V_m40C
+     - mean +0.38 mV, sigma 2.55 mV, largest 6.42 mV
+     - comparator bench
+   * - comparator decision time at 0.5 mV beyond the trip point, worst of the 200 samples
+     - 2.30 ns
+     - comparator bench
+   * - half A, first conversion after reset at vin_fs = 0, 8 samples at tt_1p20V_27C
+     - 1.58 LSB rms, largest 2.5 LSB
+     - convert bench
+   * - half B, the same runs
+     - 1.41 LSB rms, largest 2.5 LSB
+     - convert bench
+   * - converter, dout - 512, the same runs
+     - 1.22 LSB rms, largest 2 LSB
+     - convert bench
+
+A half's offset is read from its own final plate states with nominal weights, so it is resolved to half an output LSB.
+
 Output code
 -----------
 

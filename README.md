@@ -30,7 +30,7 @@ The converter is split in two identical halves that sample the same input. Each 
 
 ## Results
 
-The figures below come from `signoff run` on the three configurations in `signoff/`, run whole on commit 4650673's design (the convert, start-up, stress and settle benches are unchanged since). The comparator and the MSB array are extracted layouts, in their own configurations and inside both halves of the converter. Every other block is its schematic, with junction areas and estimated wire loads, and the logic is co-simulated through `d_cosim` where it acts. A convert run starts from the operating point of the converter held in reset and measures the first conversion after reset. Corners: tt_1p20V_27C (typical), ss_1p08V_m40C (slow), ff_1p32V_85C (fast).
+The figures below come from `.ci/run` in a fresh clone of commit f873679, beside a read-only copy of the shared documents and with an empty HOME, which ran the tests (42 passed) and `signoff run` whole on the three configurations in `signoff/` in 25 minutes on 8 cores. The verdicts were SIGNOFF PASS for `comparator` and `msb_array`, and SIGNOFF OPEN for `intsplitsar`, every failing item of which is on the pending list. The comparator and the MSB array are extracted layouts, in their own configurations and inside both halves of the converter. Every other block is its schematic, with junction areas and estimated wire loads, and the logic is co-simulated through `d_cosim` where it acts. A convert run starts from the operating point of the converter held in reset and measures the first conversion after reset. Corners: tt_1p20V_27C (typical), ss_1p08V_m40C (slow), ff_1p32V_85C (fast).
 
 | Row | Bench | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|---|
@@ -45,12 +45,10 @@ The figures below come from `signoff run` on the three configurations in `signof
 | logic_route and the four slack rows | flow | 0, 0 ns | | | | open, flow not run yet |
 | device_voltage: largest voltage across a top-switch device, at 1.08 and 1.32 V | stress | 1.65 V | 1.56 | 1.60 | 1.51 | met |
 | wakeup: supply ramp to the first valid word | startup | 4 us | 2.28 | 2.28 | 2.28 | met |
-| vcm_band: vcm off vref/2 at the first sample after reset, worst of six inputs | convert | 40 mV | 13.2 | 25.9 | 8.7 | met |
+| vcm_band: vcm off vref/2 at the first sample after reset, worst of six inputs | convert | 40 mV | 13.3 | 26.0 | 8.8 | met |
 | conversion_long_reset: first conversion after a 10 us reset, vin_fs = 0.9 | convert | 3 LSB | | | 0.20 | met |
 | comparator decision_time, extracted, nominal devices (`signoff/comparator.toml`) | comparator | 12 ns | 1.18 | 2.14 | 0.83 | met |
 | msb_array unit_spread, extracted (`signoff/msb_array.toml`) | msb_array | 0.25 % | 0.054 | 0.049 | 0.060 | met |
-
-The wake-up figures were read with the 40 mV band from the start-up runs of that sign-off, which used a 25 mV band and gave 3.28 us at slow, where vcm was 30 mV low at the first sample.
 
 Codes of the convert bench (first conversion after reset, `dout` against 512 x (1 + vin_fs)):
 
@@ -67,10 +65,10 @@ Figures reported against the plan's budgets, not bound by a row:
 
 | Figure | Budget | Typical | Slow | Fast | Run |
 |---|---|---|---|---|---|
-| comparator input-referred noise, estimated from `.noise`, extracted | 300 uV at slow | 256 uV | 185 uV | 329 uV | comparator_noise |
+| comparator input-referred noise, estimated from `.noise`, extracted | 300 uV at slow | 256 uV | 185 uV | 329 uV | `signoff sim signoff/intsplitsar.toml comparator_noise`, not in CI since no row uses it |
 | comparator trip point, 200 samples at slow, extracted | 5 mV sigma | | 2.55 mV sigma, largest 6.42 mV | | `make mismatch` |
 | comparator energy a decision, extracted | 0.5 pJ | 0.36 pJ | 0.26 pJ | 0.50 pJ | comparator (`signoff/comparator.toml`) |
-| DAC movement over the last 10 ns before decision 2 is compared, worst of six inputs | 8 Cu of residue | 0.002 Cu | 0.001 Cu | 0.002 Cu | convert |
+| DAC movement over the last 10 ns before decision 2 is compared, worst of six inputs | 8 Cu of residue | 0.0015 Cu | 0.0009 Cu | 0.0019 Cu | convert |
 | converter offset before calibration, 8 mismatch samples at typical | | 1.22 LSB rms (halves 1.58 and 1.41) | | | `make mismatch` |
 
 The noise figure is an estimate: ngspice has no periodic noise analysis and its devices are silent in transient, so the comparator's density from `.noise` in its integration phase is multiplied by the bandwidth of its measured integration window. At the fast corner the window is shorter and the estimate exceeds the budget, which is set at slow.

@@ -82,8 +82,10 @@ def stress(columns, ports, found):
 
 
 def main(argv):
-    folder = Path(argv[1]) if len(argv) > 1 else Path(os.environ.get("SIGNOFF_DIR", ""))
-    path = folder / WAVEFORMS
+    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        sys.exit("stress_figures: give a run folder or set SIGNOFF_DIR")
+    path = Path(folder) / WAVEFORMS
     try:
         if not path.is_file():
             raise StressError(f"no waveforms at {path}")

@@ -104,7 +104,7 @@ Reset holds every half in its tracking state, with the bottom plates on the inpu
 
 The two blocks that start from nothing are the booster and ``vcm_gen``, whose 50 kOhm source charges 2 pF of filter and the top plates. The start-up bench ramps the supplies, the reference and the input from zero in 1 us with ``rst_n`` low, releases ``rst_n`` 0.2 us after the ramp, and reports when vcm first lies within 40 mV of vref/2 at a sampling instant, when the tie gate is within 2 % of its final level, and when the word of the first conversion that meets both and converts within 3 LSB appears. That time is the wake-up time, and its limit of 4 us is a row of the project's configuration at every corner.
 
-vcm stays within 40 mV of vref/2 at every sampling instant, a band checked by the ``vcm_band`` row at the first conversion after reset at every corner. The comparator decides within 2.63 ns at 0.5 mV beyond its trip point at either edge of the band at slow (0.46 and 0.54 V), on its extracted layout. After a long reset at slow the decayed tie gate leaves the top plates on their own charge until the refresh, so vcm at the first sample can sit 25 to 30 mV low. The differential charge is sampled unchanged.
+vcm stays within 40 mV of vref/2 at every sampling instant, a band checked by the ``vcm_band`` row at the first conversion after reset at every corner. The comparator decides within 2.63 ns at 0.5 mV beyond its trip point at either edge of the band at slow (0.46 and 0.54 V), on its extracted layout, in ``signoff sim signoff/intsplitsar.toml comparator --samples 0 --at vcm=0.46,0.54`` at the three corners. After a long reset at slow the decayed tie gate leaves the top plates on their own charge until the refresh, so vcm at the first sample can sit 25 to 30 mV low. The differential charge is sampled unchanged.
 
 The booster holds its devices within the 1.65 V that the SG13G2 Process Specification (sections 2.1 and 2.2) allows between any two terminals. The stress bench drives the top switch through its own drivers and plate loads, through a long reset and three conversions, and the ``device_voltage`` row holds the largest voltage at 1.08 and 1.32 V at every corner.
 

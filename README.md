@@ -30,7 +30,7 @@ The converter is split in two identical halves that sample the same input. Each 
 
 ## Results
 
-The figures below come from `.ci/run` in a fresh clone of commit f873679, beside a read-only copy of the shared documents and with an empty HOME, which ran the tests (42 passed) and `signoff run` whole on the three configurations in `signoff/` in 25 minutes on 8 cores. The verdicts were SIGNOFF PASS for `comparator` and `msb_array`, and SIGNOFF OPEN for `intsplitsar`, every failing item of which is on the pending list. The comparator and the MSB array are extracted layouts, in their own configurations and inside both halves of the converter. Every other block is its schematic, with junction areas and estimated wire loads, and the logic is co-simulated through `d_cosim` where it acts. A convert run starts from the operating point of the converter held in reset and measures the first conversion after reset. Corners: tt_1p20V_27C (typical), ss_1p08V_m40C (slow), ff_1p32V_85C (fast).
+The figures below come from `.ci/run` in a fresh clone of commit 718d275, beside a read-only copy of the shared documents and with an empty HOME, which ran the tests (42 passed) and `signoff run` whole on the three configurations in `signoff/` in 22 minutes on 8 cores. Earlier clean-clone runs of f873679 and 3d0df34 gave the same figures. The verdicts were SIGNOFF PASS for `comparator` and `msb_array`, and SIGNOFF OPEN for `intsplitsar`, every failing item of which is on the pending list. The comparator and the MSB array are extracted layouts, in their own configurations and inside both halves of the converter. Every other block is its schematic, with junction areas and estimated wire loads, and the logic is co-simulated through `d_cosim` where it acts. A convert run starts from the operating point of the converter held in reset and measures the first conversion after reset. Corners: tt_1p20V_27C (typical), ss_1p08V_m40C (slow), ff_1p32V_85C (fast).
 
 | Row | Bench | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|---|

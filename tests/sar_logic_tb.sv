@@ -45,7 +45,8 @@ module sar_logic_tb;
     endcase
   endfunction
 
-  // state of a plate from its lines: +1, -1, 0 (both at vss), 2 tracking, 3 illegal
+  // state of a plate from its lines: +1, -1, 0 (both at vss), 2 tracking, 3 illegal,
+  // 4 both at vref (the dithered termination)
   function automatic int state(input logic [114:0] lines, input int plate);
     logic up_p, dn_p, up_n, dn_n;
     up_p = lines[plate];
@@ -56,20 +57,24 @@ module sar_logic_tb;
     if (!up_p && dn_p && up_n && !dn_n) return -1;
     if (!up_p && dn_p && !up_n && dn_n) return 0;
     if (!up_p && !dn_p && !up_n && !dn_n) return 2;
+    if (up_p && !dn_p && up_n && !dn_n) return 4;
     return 3;
   endfunction
 
+  // level in Cu: a plate adds its size with its P side at vref and takes it
+  // off with its N side at vref
   function automatic int level(input logic [114:0] lines);
     int sum = 0;
     for (int plate = 0; plate < 24; plate++)
-      if (state(lines, plate) <= 1) sum += state(lines, plate) * size(plate);
+      if (state(lines, plate) <= 1 || state(lines, plate) == 4)
+        sum += (int'(lines[plate]) - int'(lines[48 + plate])) * size(plate);
     return sum;
   endfunction
 
   function automatic bit legal(input logic [114:0] lines);
-    for (int plate = 0; plate < 24; plate++)
+    for (int plate = 0; plate < 23; plate++)
       if (state(lines, plate) > 1) return 0;
-    return 1;
+    return state(lines, 23) == -1 || state(lines, 23) == 4;
   endfunction
 
   function automatic int floor_div4(input int value);
@@ -81,11 +86,16 @@ module sar_logic_tb;
     return (code < 0) ? 0 : (code > 1023) ? 1023 : code;
   endfunction
 
-  function automatic int clip(input int value);
-    return (value > FULL_RANGE) ? FULL_RANGE : (value < -FULL_RANGE) ? -FULL_RANGE : value;
+  // An input of level + 0.5 Cu converts exactly to the neighbour whose parity
+  // the dither sets, odd without it and even with it, inside the half's range.
+  function automatic int converted(input int value, input bit dithered);
+    int x = ((value % 2 != 0) != dithered) ? value : value + 1;
+    int top = FULL_RANGE + int'(dithered);
+    int bottom = -FULL_RANGE + int'(dithered);
+    return (x > top) ? top : (x < bottom) ? bottom : x;
   endfunction
 
-  // stimulus: per conversion, input level of each half in Cu (odd) or random decisions
+  // stimulus: per conversion, input level of each half (level + 0.5 Cu) or random decisions
   int input_a [CONVERSIONS];
   int input_b [CONVERSIONS];
   bit random_decisions [CONVERSIONS];
@@ -98,14 +108,14 @@ module sar_logic_tb;
     int trial;
     trial = level(ctrl_a);
     check(legal(ctrl_a), "half A plate state illegal at a comparison");
-    #2 a_outp = random_now ? 1'($random(seed)) : (level_a > trial);
+    #2 a_outp = random_now ? 1'($random(seed)) : (level_a >= trial);
   end
 
   always @(posedge ctrl_b[114]) begin
     int trial;
     trial = level(ctrl_b);
     check(legal(ctrl_b), "half B plate state illegal at a comparison");
-    #2 b_outp = random_now ? 1'($random(seed)) : (level_b > trial);
+    #2 b_outp = random_now ? 1'($random(seed)) : (level_b >= trial);
   end
 
   // line checks at every edge
@@ -114,6 +124,7 @@ module sar_logic_tb;
   int tracking_gap [2];
   int pointer [2][CONVERSIONS];
   int final_x [2][CONVERSIONS];
+  bit dithered [2][CONVERSIONS];
   int valid_count [CONVERSIONS];
 
   task automatic check_lines(input logic [114:0] lines, input int half);
@@ -152,7 +163,9 @@ module sar_logic_tb;
     int trial = level(lines);
     int unused = -1;
     int base;
-    check(trial == 4 || trial == -4, $sformatf("half %s trial 1 at %0d Cu", name, trial));
+    dithered[half][conversion] = state(lines, 23) == 4;
+    check(trial == 4 + int'(dithered[half][conversion]) || trial == -4 + int'(dithered[half][conversion]),
+          $sformatf("half %s trial 1 at %0d Cu", name, trial));
     for (int unit = 0; unit < 16; unit++)
       if (state(lines, unit) == 0) unused = unit;
     check(unused >= 0 && unused == tracking_gap[half],
@@ -218,10 +231,10 @@ module sar_logic_tb;
       final_x[0][conversion] = level(ctrl_a) + 1;
       final_x[1][conversion] = level(ctrl_b) + 1;
       if (!random_now) begin
-        check(final_x[0][conversion] == clip(level_a),
-              $sformatf("half A converts %0d Cu to %0d", level_a, final_x[0][conversion]));
-        check(final_x[1][conversion] == clip(level_b),
-              $sformatf("half B converts %0d Cu to %0d", level_b, final_x[1][conversion]));
+        check(final_x[0][conversion] == converted(level_a, dithered[0][conversion]),
+              $sformatf("half A converts %0d.5 Cu to %0d", level_a, final_x[0][conversion]));
+        check(final_x[1][conversion] == converted(level_b, dithered[1][conversion]),
+              $sformatf("half B converts %0d.5 Cu to %0d", level_b, final_x[1][conversion]));
       end
     end
   end

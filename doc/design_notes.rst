@@ -84,6 +84,15 @@ Pointer seed
 Reset with no edge
    With ``rst_n`` low from time zero and no edge, the registers stayed unknown in Icarus. The reset bench drives ``rst_n`` high and then low.
 
+LMS update over the cell budget
+   The first LMS update read and wrote the weight tables by index, with six update lanes working in parallel. It synthesised to 12,328 cells against the 10,000 of the logic budget. Most of that was muxes into the tables and the lanes' adders. The weights and estimates now sit in rings of eight that turn one place a clock, so the correction and the update both work on the heads and no table mux remains. The halves share three lanes and take turns, half A in cycles 1 to 8 and half B in cycles 9 to 15 and 0, and the accumulators were cut from 32 to 29 bits. The logic now synthesises to 9,409 cells, 2,143 of them flip-flops.
+
+Output sum one bit short
+   With 28-bit accumulators the sum xA + xB overflowed near full scale, and the logic testbench saw ``dout`` wrap from 1023 to 8 and from 0 to 1017 at clipping inputs. The accumulators are 29 bits wide.
+
+Dither bit from a longer LFSR step
+   Advancing each LFSR by six steps a conversion, to give the dither a fresh bit, left half B without one of the 16 pointer values in the first 64 conversions. The LFSRs keep five steps a conversion, and the dither takes bit 5, which is fresh against the pointer and the path shift of the same conversion.
+
 Layout
 ------
 

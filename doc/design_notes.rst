@@ -91,7 +91,7 @@ Output sum one bit short
    With 28-bit accumulators the sum xA + xB overflowed near full scale, and the logic testbench saw ``dout`` wrap from 1023 to 8 and from 0 to 1017 at clipping inputs. The accumulators are 29 bits wide.
 
 Dither bit from a longer LFSR step
-   Advancing each LFSR by six steps a conversion, to give the dither a fresh bit, left half B without one of the 16 pointer values in the first 64 conversions. The LFSRs keep five steps a conversion, and the dither takes bit 5, which is fresh against the pointer and the path shift of the same conversion.
+   Advancing each LFSR by six steps a conversion, to give the dither a fresh bit, left half B without one of the 16 pointer values in the first 64 conversions. The LFSRs keep five steps a conversion, and the dither takes bit 5, the bit that served as the pointer's lowest bit one conversion earlier and is not used by the pointer or the path shift of its own conversion.
 
 Layout
 ------

@@ -6,7 +6,7 @@ CORNER ?= tt_1p20V_27C
 
 .PHONY: all tables test signoff check convert clean
 
-all: tables cells/intsplitsar.spice cosim layout
+all: tables cells/intsplitsar.spice cosim layout model
 
 tables: $(BUILD)/tables/delay_tt_1p20V_27C.csv
 

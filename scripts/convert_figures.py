@@ -90,10 +90,28 @@ def run_log(argv, script):
     return log.read_text(errors="replace")
 
 
+def model_code(vin_fs, folder):
+    """The model's first code after reset for the same input, with parameters from the corner's blocks."""
+    sys.path.insert(0, str(Path(__file__).resolve().parent))
+    import model_params
+    import model_run
+
+    folder = Path(folder) / "model"
+    try:
+        params = model_params.extract(folder / "model_params.json", nominal=True)
+        return model_run.dc_codes(params, vin_fs, 1, folder, binary=model_run.installed())[0]
+    except (model_params.ParamsError, model_run.ModelError) as error:
+        raise MeasureError(f"model: {error}") from error
+
+
 def main(argv):
     text = run_log(argv, "convert_figures")
     try:
-        result = figures(read_measures(text))
+        values = read_measures(text)
+        result = figures(values)
+        # under signoff the model runs beside the transistors, at the same corner
+        if os.environ.get("SIGNOFF_HEADER"):
+            result["model_code"] = model_code(values["input_fs"], os.environ["SIGNOFF_DIR"])
     except MeasureError as error:
         sys.exit(f"convert_figures: {error}")
     print(f"code = {result['code']}")
@@ -103,6 +121,9 @@ def main(argv):
     print(f"vcm_offset_mv = {result['vcm_offset_mv']:.2f}")
     print(f"half_a_lsb = {result['half_a_lsb']:.2f}")
     print(f"half_b_lsb = {result['half_b_lsb']:.2f}")
+    if "model_code" in result:
+        print(f"model_code = {result['model_code']}")
+        print(f"model_diff_lsb = {abs(result['model_code'] - result['code'])}")
 
 
 if __name__ == "__main__":

@@ -96,6 +96,22 @@ if __name__ == "__main__":
         sys.exit(f"usage: {sys.argv[0]} {'|'.join(BENCHES)}")
     with tempfile.TemporaryDirectory() as folder:
         output = run_icarus(bench, folder)
-    print(output)
-    if BENCHES[bench][1] not in figures(output):
-        sys.exit(f"the {bench} bench printed no {BENCHES[bench][1]}")
+        values = figures(output)
+        if BENCHES[bench][1] not in values:
+            print(output)
+            sys.exit(f"the {bench} bench printed no {BENCHES[bench][1]}")
+        if bench == "reset":
+            print(output)
+            sys.exit()
+
+        # the logic bench adds the checks that need the model around the logic
+        for line in output.splitlines():
+            if line.startswith("FAIL"):
+                print(line)
+        print(f"rtl_checks = {values['checks']:.0f}")
+        print(f"rtl_failures = {values['failures']:.0f}")
+        import logic_model
+        model_failures, missed = logic_model.run_checks(folder, report=lambda text: print(f"model: {text}"))
+        print(f"model_failures = {model_failures}")
+        print(f"listed_miss_weights = {missed}")
+        print(f"failures = {values['failures'] + model_failures:.0f}")

@@ -96,9 +96,27 @@ def model_code(vin_fs, folder):
     import model_params
     import model_run
 
-    folder = Path(folder) / "model"
+    run = Path(folder)
+    folder = run / "model"
+    folder.mkdir(parents=True, exist_ok=True)
+    environ = dict(os.environ)
+
+    # A deck's run folder holds the corner's header inside run.sp, not as a
+    # file of its own, so the lines ahead of the cells are copied out.
+    if not Path(environ.get("SIGNOFF_HEADER", "")).is_file():
+        deck = run / "run.sp"
+        if not deck.is_file():
+            raise MeasureError(f"model: neither a header nor {deck}")
+        lines = deck.read_text().splitlines()
+        if ".include cells.spice" not in lines:
+            raise MeasureError(f"model: {deck} does not include cells.spice")
+        header = folder / "header.spice"
+        header.write_text("\n".join(lines[:lines.index(".include cells.spice")]) + "\n")
+        environ["SIGNOFF_HEADER"] = str(header)
+    if not Path(environ.get("SIGNOFF_NETLIST", "")).is_file():
+        environ["SIGNOFF_NETLIST"] = str(run / "cells.spice")
     try:
-        params = model_params.extract(folder / "model_params.json", nominal=True)
+        params = model_params.extract(folder / "model_params.json", nominal=True, environ=environ)
         return model_run.dc_codes(params, vin_fs, 1, folder, binary=model_run.installed())[0]
     except (model_params.ParamsError, model_run.ModelError) as error:
         raise MeasureError(f"model: {error}") from error

@@ -33,32 +33,38 @@ def variant_logic(name, folder):
 
 
 def study(params, folder, jobs):
-    sine = model_run.sine(model_bench.DBFS, model_bench.CYCLES, model_bench.RECORD)
+    histogram = model_run.sine(model_bench.HISTOGRAM_DBFS, model_bench.CYCLES, model_bench.RECORD)
+    sine = model_run.sine(model_bench.DBFS, model_bench.SHORT_CYCLES, model_bench.SHORT_RECORD)
     cases = {}
     for name in VARIANTS:
         binary = model_run.build(Path(folder) / name / "model", variant_logic(name, folder))
-        cases[(name, "nominal")] = (binary, dict(conversions=model_bench.RECORD, waveform=sine,
-                                                 cal_schedule=[(0, 0)]))
-        cases[(name, "calibrated")] = (binary, dict(conversions=model_bench.TRAIN + model_bench.RECORD,
-                                                    waveform=sine, record_from=model_bench.TRAIN,
-                                                    cal_off=model_bench.TRAIN))
+        for record, waveform in (("histogram", histogram), ("sine", sine)):
+            cases[(name, "nominal", record)] = (binary, dict(conversions=waveform["record"], waveform=waveform,
+                                                             cal_schedule=[(0, 0)]))
+            cases[(name, "calibrated", record)] = (binary, dict(
+                conversions=model_bench.TRAIN + waveform["record"], waveform=waveform, training=sine,
+                record_from=model_bench.TRAIN, cal_off=model_bench.TRAIN))
 
     def one(key):
         binary, arguments = cases[key]
-        result = model_run.run(binary, params, Path(folder) / key[0] / key[1], **arguments)
-        density = linearity.code_density(result.codes)
-        return key, (density["inl_lsb"], linearity.sndr(result.codes, model_bench.CYCLES)["sndr_db"])
+        result = model_run.run(binary, params, Path(folder) / "_".join(key), **arguments)
+        if key[2] == "histogram":
+            return key, linearity.code_density(result.codes)["inl_lsb"]
+        return key, linearity.sndr(result.codes, model_bench.SHORT_CYCLES)["sndr_db"]
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        return dict(pool.map(one, cases))
+        values = dict(pool.map(one, cases))
+    return {(name, weights): (values[(name, weights, "histogram")], values[(name, weights, "sine")])
+            for name in VARIANTS for weights in ("nominal", "calibrated")}
 
 
 def table(results, params, source):
     lines = ["Termination dither study", "========================", "",
              f"Real-number model at {params['corner']}, with the parameters that {source} made. "
              "Each variant is a copy of the logic with only its dither changed. INL comes from the code "
-             f"density of a coherent -0.5 dBFS sine of {model_bench.RECORD} conversions, and SNDR from the "
-             "FFT of the same record. Calibrated weights were trained on that sine for "
+             f"density of a coherent sine of {model_bench.RECORD} conversions that overdrives the range by "
+             f"{model_bench.HISTOGRAM_DBFS} dB, and SNDR from the FFT of {model_bench.SHORT_RECORD} conversions "
+             "of a -0.5 dBFS sine near fs/64. Calibrated weights were trained on that sine for "
              f"{model_bench.TRAIN} conversions and then frozen. Made by ``make dither-study``.", "",
              ".. list-table::", "   :header-rows: 1", "",
              "   * - Dither", "     - Weights", "     - INL (LSB)", "     - SNDR (dB)"]

@@ -22,6 +22,11 @@ RECORD = 2 ** 21
 SHORT_RECORD = 2 ** 16
 DBFS = -0.5
 CYCLES = RECORD // 64 + 1
+
+# The histogram sine overdrives the range by 0.5 dB, so that its turning
+# points, where noise and the dither bias the code density, lie in the clipped
+# end codes and every transition from 1 to 1023 is measured.
+HISTOGRAM_DBFS = 0.5
 SHORT_CYCLES = SHORT_RECORD // 64 + 1
 NYQUIST_CYCLES = SHORT_RECORD // 2 - 1
 HISTORY_EVERY = 500
@@ -61,15 +66,19 @@ def with_small_error(params, target_cu):
 
 def plan(params):
     """Runs of the bench, longest first, each as keyword arguments of model_run.run."""
-    sine = model_run.sine(DBFS, CYCLES, RECORD)
+    histogram = model_run.sine(HISTOGRAM_DBFS, CYCLES, RECORD)
     short_sine = model_run.sine(DBFS, SHORT_CYCLES, SHORT_RECORD)
     runs = {
-        "random": dict(params=params, conversions=TRAIN + RECORD, waveform=sine,
+        "random": dict(params=params, conversions=TRAIN + RECORD, waveform=histogram,
                        training=model_run.uniform(-1.0, 1.0), record_from=TRAIN, cal_off=TRAIN,
                        history_every=HISTORY_EVERY),
-        "sine": dict(params=params, conversions=TRAIN + RECORD, waveform=sine, record_from=TRAIN,
-                     cal_off=TRAIN, history_every=HISTORY_EVERY),
-        "uncalibrated": dict(params=params, conversions=RECORD, waveform=sine, cal_schedule=[(0, 0)]),
+        "sine": dict(params=params, conversions=TRAIN + RECORD, waveform=histogram, training=short_sine,
+                     record_from=TRAIN, cal_off=TRAIN, history_every=HISTORY_EVERY),
+        "uncalibrated": dict(params=params, conversions=RECORD, waveform=histogram, cal_schedule=[(0, 0)]),
+        "sndr": dict(params=params, conversions=TRAIN + SHORT_RECORD, waveform=short_sine, record_from=TRAIN,
+                     cal_off=TRAIN),
+        "uncalibrated_sndr": dict(params=params, conversions=SHORT_RECORD, waveform=short_sine,
+                                  cal_schedule=[(0, 0)]),
     }
     for name, target in OFFSET_CASES.items():
         runs[f"offset_{name}"] = dict(params=with_offset(params, target), conversions=TRAIN + SHORT_RECORD,
@@ -114,7 +123,7 @@ def figures(results, params):
     out["inl_random_lsb"] = density["inl_lsb"]
     density = linearity.code_density(results["sine"].codes)
     out["inl_sine_lsb"] = density["inl_lsb"]
-    out["sndr_db"] = linearity.sndr(results["sine"].codes, CYCLES)["sndr_db"]
+    out["sndr_db"] = linearity.sndr(results["sndr"].codes, SHORT_CYCLES)["sndr_db"]
     out["convergence_conversions"] = converged(results["random"], reference, "random")
 
     out["dnl_sine_lsb"] = density["dnl_lsb"]
@@ -125,7 +134,7 @@ def figures(results, params):
     out["offset_lsb"] = float(np.mean(offsets.codes - 512 - ideal))
     uncalibrated = results["uncalibrated"].codes
     out["inl_uncalibrated_lsb"] = linearity.code_density(uncalibrated)["inl_lsb"]
-    out["sndr_uncalibrated_db"] = linearity.sndr(uncalibrated, CYCLES)["sndr_db"]
+    out["sndr_uncalibrated_db"] = linearity.sndr(results["uncalibrated_sndr"].codes, SHORT_CYCLES)["sndr_db"]
     out["sndr_nyquist_db"] = linearity.sndr(results["nyquist"].codes, NYQUIST_CYCLES)["sndr_db"]
     out["convergence_sine_conversions"] = converged(results["sine"], reference, "sine")
     out["convergence_dc_conversions"] = converged(results["dc"], reference, "dc")

@@ -38,19 +38,20 @@ def inl_dnl(run, corner, out):
     bottom.plot(calibrated["codes"][:-1], calibrated["dnl"], color="C0", linewidth=0.6)
     bottom.set_ylabel("DNL (LSB)")
     bottom.set_xlabel("code")
-    top.set_title(f"Model at {corner}, code density of a coherent sine", fontsize=9)
+    top.set_title(f"Model at {corner}, code density of a coherent sine {model_bench.HISTOGRAM_DBFS} dB over full scale",
+                  fontsize=9)
     figure.tight_layout()
     figure.savefig(out, dpi=DPI)
 
 
 def spectrum(run, corner, out):
-    values = codes(run, "sine").astype(float)
+    values = codes(run, "sndr").astype(float)
     record = len(values)
     power = np.abs(np.fft.rfft(values - values.mean())) ** 2
     full_scale = (512.0 * record / 2) ** 2
     level = 10 * np.log10(np.maximum(power / full_scale, 1e-30))
     frequency = np.arange(len(level)) / record
-    result = linearity.sndr(codes(run, "sine"), model_bench.CYCLES)
+    result = linearity.sndr(codes(run, "sndr"), model_bench.SHORT_CYCLES)
     figure, axis = plt.subplots(figsize=SIZE)
     axis.plot(frequency[1:], level[1:], color="C0", linewidth=0.3)
     axis.set_xlim(0, 0.5)

@@ -4,9 +4,17 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VIN_FS ?= 0.254
 CORNER ?= tt_1p20V_27C
 
-.PHONY: all tables test signoff check convert clean
+.PHONY: all setup tables test signoff check convert clean
 
-all: tables cells/intsplitsar.spice cosim layout model
+all: setup tables cells/intsplitsar.spice cosim layout model
+
+# packages from apt and the registry, once a clone
+setup: $(BUILD)/setup.stamp
+
+$(BUILD)/setup.stamp: scripts/setup.sh requirements.txt
+	bash scripts/setup.sh
+	mkdir -p $(BUILD)
+	touch $@
 
 tables: $(BUILD)/tables/delay_tt_1p20V_27C.csv
 
@@ -32,7 +40,8 @@ signoff: all
 check: test signoff
 
 convert: all
-	signoff sim signoff/intsplitsar.toml convert --corner $(CORNER) --at vin_fs=$(VIN_FS) --at reset_clocks=2 | grep -E "code|error_lsb|power_uw"
+	@echo "converting vin_fs = $(VIN_FS) at $(CORNER), about 5 minutes on one core"
+	signoff sim signoff/intsplitsar.toml convert --corner $(CORNER) --at vin_fs=$(VIN_FS) --at reset_clocks=2 | grep -E "code|error_lsb|power_uw|model_diff_lsb"
 
 clean:
 	rm -rf $(BUILD)

@@ -62,10 +62,10 @@ def table(results, params, source):
     lines = ["Termination dither study", "========================", "",
              f"Real-number model at {params['corner']}, with the parameters that {source} made. "
              "Each variant is a copy of the logic with only its dither changed. INL comes from the code "
-             f"density of a coherent sine of {model_bench.RECORD} conversions that overdrives the range by "
-             f"{model_bench.HISTOGRAM_DBFS} dB, and SNDR from the FFT of {model_bench.SHORT_RECORD} conversions "
+             f"density of a coherent sine of {model_bench.RECORD:,} conversions that overdrives the range by "
+             f"{model_bench.HISTOGRAM_DBFS} dB, and SNDR from the FFT of {model_bench.SHORT_RECORD:,} conversions "
              "of a -0.5 dBFS sine near fs/64. Calibrated weights were trained on that sine for "
-             f"{model_bench.TRAIN} conversions and then frozen. Made by ``make dither-study``.", "",
+             f"{model_bench.TRAIN:,} conversions and then frozen. Made by ``make model-study``.", "",
              ".. list-table::", "   :header-rows: 1", "",
              "   * - Dither", "     - Weights", "     - INL (LSB)", "     - SNDR (dB)"]
     for name, (label, _) in VARIANTS.items():

@@ -1,7 +1,7 @@
 intsplitsar datasheet
 =====================
 
-intsplitsar is a 10-bit, 1 MS/s split successive-approximation ADC hard macro on IHP SG13G2. Two identical halves sample the same differential input, each with its own capacitor DAC and StrongARM comparator. Each half assigns its 16 MSB units to the first four decisions by its own pseudorandom base pointer, and the logic corrects each half through a weight table and averages the two codes. The LMS loop that learns the weights from the difference of the halves is not built yet, so the weights stay at their nominal values. Measured figures are in the results table of the README, each with the run that made it.
+intsplitsar is a 10-bit, 1 MS/s split successive-approximation ADC hard macro on IHP SG13G2. Two identical halves sample the same differential input, each with its own capacitor DAC and StrongARM comparator. Each half assigns its 16 MSB units to the first four decisions by its own pseudorandom base pointer, and the logic corrects each half through a weight table and averages the two codes. An LMS loop learns both weight tables and the offset between the halves from the difference of their results, in the background, while the converter runs. Measured figures are in the results table of the README, each with the run that made it.
 
 Operating conditions
 --------------------
@@ -60,7 +60,7 @@ Pins
      - asynchronous reset, active low, which holds the DAC tracking the input
    * - cal_en
      - input
-     - weight adaptation on when high (no effect until the LMS update is built)
+     - LMS adaptation on when high; low freezes the weights, the error estimates and the offset estimate
    * - dout[9:0]
      - output
      - offset binary, 512 at zero differential input
@@ -171,7 +171,36 @@ Each half forms x as the sum of its 23 weights (16 units, then decisions 5 to 11
 
    dout = 512 + floor((xA + xB - xOS + 2) / 4), clipped to 0 and 1023,
 
-where xOS is the offset estimate between the halves (0 until the LMS update is built). Half B is referred to half A before the rounding, so an offset between the halves does not make the output toggle.
+where xOS is the offset estimate between the halves. Half B is referred to half A before the rounding, so an offset between the halves does not make the output toggle. Each half also adds 1 Cu to its x on the conversions in which its termination is dithered (see Calibration).
+
+Calibration
+-----------
+
+The difference of the halves, dx = xB - xA - xOS, drives the LMS loop of section IV-F of "All-Digital Background Calibration of a Successive Approximation ADC using the Split ADC Architecture", equations (32) and (33). For each of the 46 weights W and the offset estimate xOS the logic keeps an error estimate e and updates, once a conversion,
+
+   e = e + (s dx - e) / 16,      W = W - e / 8192,
+
+with s the weight's decision in half B, minus it in half A, and -1 for xOS. Every update is rounded, never truncated. The sum of all 46 weights is held at its reset value, 2206 Cu, bit for bit. Each weight gives back the mean of all 46 weight updates of the previous pass, and one weight, chosen in rotation, takes the remainder of that mean, since 1/46 is no binary fraction. The sum constraint fixes the converter's gain, so each half's weights settle at K C / C_sampled of their own half, with K set by the held sum.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Register
+     - Format
+     - Reset
+   * - weights, 2 x 23
+     - 24 bits: sign, 7 integer and 16 fractional bits of Cu
+     - nominal values, 64 Cu for a unit
+   * - error estimates, 2 x 23 and one for xOS
+     - 12 bits: sign, 5 integer and 6 fractional bits of Cu
+     - 0
+   * - offset estimate xOS
+     - 24 bits, as the weights
+     - 0
+
+The weights and estimates sit in rings of eight that turn one place a clock, so the correction and the update work on the heads of the rings and need no table muxes. Half A is updated at the edges of cycles 1 to 8 and half B at those of cycles 9 to 15 and 0, from the result of the previous conversion. ``cal_en`` is sampled once a conversion, at the start of a pass, and low freezes the weights, estimates and xOS at the next pass. It has no effect on the conversion timing. A reset restores the nominal weights and clears the estimates.
+
+Each half's smallest step is 2 Cu, one output LSB. Calibrated weights are fractional, so a half's levels leave the 2 Cu grid, and the output rounding would re-quantise them. Each half therefore switches the P side of its termination to vref on a conversion chosen by its own LFSR bit, which raises its trial levels by 1 Cu, and adds the 1 Cu back into x. With this subtractive dither a calibrated half resolves half an output LSB. The study in ``doc/dither_study.rst`` (real-number model at ss_1p08V_m40C) compares the dither as built with a copy of the logic without it and with one whose halves dither in opposite senses. Calibrated INL is 0.21 LSB as built, 0.54 LSB without the dither and 0.35 LSB with opposite senses. SNDR is 59.6 dB as built and 59.9 dB without the dither, because two independently dithered halves rounded to ten bits add about 0.3 dB of quantisation noise.
 
 Changes from the published design
 ---------------------------------
@@ -210,7 +239,13 @@ The technique comes from J. A. McNeill, K. Y. Chan, M. Coln, C. David and C. Bre
      - average with half B referred to half A before rounding, as given above
    * - Weight sum
      - held by the ratio h
-     - held by subtracting the mean of each update, with the remainder added to one weight in rotation (not built yet)
+     - held bit for bit by subtracting the mean of each pass's updates, with the remainder added to one weight in rotation
    * - LMS coefficients
      - mu_e = 2^-4, mu_W = 2^-13
-     - the same (not built yet)
+     - the same, with every update rounded
+   * - Resolution of a half
+     - one LSB a decision path
+     - half an output LSB, by a 1 Cu subtractive dither of the termination's P side in each half
+   * - Weight storage
+     - a calibration look-up table
+     - rings of eight registers that turn once every eight clocks, with three update lanes shared by the halves

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. Each finding below was worked by hand on a concrete case, and the plan was changed for it. A second review of the plan added S1 and S2. A review of the first converter added V1 and V2, and a review of the remaining plan added W1 to W5. The last column names the test or run that covers each fix, and says "open" where that part is not built yet. Open parts are listed in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had no part in it. Each finding below was worked by hand on a concrete case, and the plan was changed for it. A second review of the plan added S1 and S2. A review of the first converter added V1 and V2, and a review of the remaining plan added W1 to W5. The last column names the test or run that covers each fix.
 
 .. list-table::
    :header-rows: 1
@@ -16,22 +16,22 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - serious
      - With 1040 Cu sampled, each half resolves 1040 levels that the output rounds again onto 1024 codes. An ideal converter then reaches 58.8 dB instead of 61.5 dB, and INL is 0.49 LSB before any mismatch.
      - The 16 Cu capacitor of decision 7 does not track, so exactly 1024 Cu are sampled and one LSB is 2 Cu.
-     - ``tests/test_sar_logic.py`` (output formula, clipping, halves one LSB apart); ``convert`` rows. Model INL and SNDR rows are open.
+     - ``tests/test_sar_logic.py`` (output formula, clipping, halves one LSB apart); ``convert`` rows; the ``model`` bench's INL and SNDR rows.
    * - R2
      - serious
      - An input of 0.494 full scale with 15 Cu of DAC settling error at decision 2 leaves half A up to 7 Cu wrong, since the path shift has used 4 of the 15 Cu of redundancy.
      - DAC settling at most 8 Cu for decisions 2 to 6 and 1 Cu for 7 to 11. The whole error stack of an early decision stays within 11 Cu.
-     - ``convert`` rows at plus and minus 0.254 and 0.494 full scale, and the decision 2 residue that ``convert`` prints (``residue_d2_cu``). Model rows are open.
+     - ``convert`` rows at plus and minus 0.254 and 0.494 full scale, and the decision 2 residue that ``convert`` prints (``residue_d2_cu``); the ``model`` bench, whose halves carry the settling residue of a driver step.
    * - R3
      - serious
      - Mean subtraction in fixed point drifts the weight sum by about 70 Cu over 200,000 conversions, a 3 % gain error that the difference of the halves cannot see.
      - The remainder of each mean goes to one weight in rotation, and updates are rounded.
-     - Open: comes with the LMS update, with a logic bench check that the sum equals its reset value after 10^6 updates.
+     - ``logic`` bench (``tests/logic_model.py``): the sum equals its reset value bit for bit at 1,401 points of a 1.4 million conversion run with 1,066,625 updates and ``cal_en`` toggling, and nothing moves while ``cal_en`` is low.
    * - R4
      - moderate
      - A fixed path shift is cancelled when the comparator offsets of the halves differ by about 8 Cu, and a ratio error common to both halves is never learned.
      - Each half chooses a +4 or -4 Cu shift every conversion from its own pseudorandom bit.
-     - ``tests/test_sar_logic.py`` (trial level of decision 1 is +4 or -4 Cu in both halves). The model case with offsets 8 Cu apart is open.
+     - ``tests/test_sar_logic.py`` (trial level of decision 1 is +4 or -4 Cu in both halves); the ``model`` bench's case with the halves 8 Cu apart (``sndr_offset_8cu_db``, ``convergence_offset_8cu_conversions``).
    * - R5
      - moderate
      - ``dout_valid`` pulsing on a change of ``dout`` gives no pulse for a held DC input.
@@ -51,7 +51,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - moderate
      - The noise budget left out the second rounding and the input referral of comparator noise.
      - With R1 fixed, 300 uV of comparator noise a half and 300 uV of residual error give 59.8 dB.
-     - Open: model SNDR rows.
+     - ``model`` bench's SNDR row and stretch row.
    * - R9
      - moderate
      - A settling step to mid-rail at slow, 1.08 V, -40 C leaves the transmission gate with only the NMOS conducting, with about 0.17 V of overdrive.
@@ -61,12 +61,12 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - moderate
      - 6,000 cells cannot hold about 2,000 bits of state on a library without enabled flip-flops.
      - The logic is budgeted at 10,000 cells.
-     - Open: the ``flow`` bench.
+     - ``tests/test_sar_logic.py`` (synthesis within 10,000 cells); the ``flow`` bench's cell count and run time.
    * - R11
      - moderate
      - Code-density INL from 200,000 random conversions has about 1.1 LSB of histogram noise.
      - INL from a sine histogram of at least 2^21 conversions with the weights frozen.
-     - Open: the model and the test of its INL measurement.
+     - ``model`` bench (INL from 2^21 conversions of a coherent sine, weights frozen); ``tests/test_linearity.py``.
    * - R12
      - minor
      - The top-plate leakage budget ignored the 1024/1104 attenuation.
@@ -76,12 +76,12 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - serious
      - With the comparator offsets 1 LSB apart, xB is near xA + 2, so (xA + xB + 2)/4 sits on a rounding boundary and the learned fractional weights make the output toggle by one code. Quantisation noise then nearly doubles on many parts.
      - Half B is referred to half A before rounding, dout = 512 + floor((xA + xB - xOS + 2)/4), with xOS the offset estimate between the halves.
-     - ``tests/test_sar_logic.py`` (output formula with xOS). The model SNDR run at offset differences of 0, 1 and 2 LSB is open.
+     - ``tests/test_sar_logic.py`` (output formula with xOS); the ``model`` bench's SNDR at offset differences of 0, 1 and 2 LSB (``sndr_offset_0lsb_db`` to ``sndr_offset_2lsb_db``).
    * - S2
      - serious
      - Every binding row passes with the weight calibration dead, because the kit's capacitor mismatch alone stays within the INL and SNDR limits.
      - The logic bench gives the model known capacitor errors of several Cu, common and opposite between the halves, and counts a failure for each weight not within 0.5 Cu of its true value after 200,000 conversions.
-     - Open: comes with the LMS update and the model.
+     - ``logic`` bench: known errors on units, the 32 Cu capacitor, decision 6's 16 Cu capacitor and the unit ratio, common and opposite between the halves, each weight within 0.5 Cu of its reference after 200,000 conversions.
    * - V1
      - serious
      - The top-switch booster lifted the tie gate to 1.685 V at ff_1p32V_85C, so the pass PMOS held 1.68 V from source to gate and the ties as much from gate to bulk, over the 1.65 V VGS limit of the SG13G2 Process Specification (sections 2.1 and 2.2). The nonlinear gate load made it worse at the crossings (1.80 V at ff with wcs capacitors, 1.88 V at ss, 1.32 V).
@@ -96,12 +96,12 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - serious
      - Each half's smallest step is one output LSB, so fractional calibrated weights re-quantise at the output rounding (0.60 LSB INL at slow with exact weights).
      - Per-conversion subtractive dither of 1 Cu in each half from the P side of the termination.
-     - Open: comes with the LMS update and the model.
+     - ``tests/sar_logic_tb.sv`` (dithered conversions resolve to the neighbour of the input that the dither sets); ``doc/dither_study.rst`` (model at ss, calibrated INL 0.21 LSB with the dither against 0.54 LSB without it); the ``model`` bench's calibrated and nominal-weight figures.
    * - W2
      - serious
      - The learning check as first written cannot pass with a correct LMS, since the held sum pins only the total.
      - Weights are judged against K C / C_sampled of their own half, and the known errors sit on units, the 32 and 16 Cu capacitors and the unit ratio.
-     - Open: comes with the LMS update and the logic bench around the model.
+     - ``logic`` bench, weights judged against K C / C_sampled of their half; the ``model`` bench's convergence of +2 Cu on the 8 Cu capacitor at offset differences of 0 and 4 Cu. The same check with errors also on decision 7's capacitor fails and is a listed miss (``learning_decision7`` in ``signoff/pending``).
    * - W3
      - serious
      - In reset the top plates floated, so after a long reset the first tracking phase moved vcm by tens of mV, and a start-up bench with the plates off vcm would report a wake-up time about three times too short.
@@ -111,9 +111,9 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - serious
      - Doubling the comparator noise moves the model's SNDR by about 0.7 dB and fails no row, so it is no planted fault.
      - The circuit fault that moves a model figure is a slip that calibration cannot restore.
-     - Open: comes with the model.
+     - ``decision7_half_capacitor`` fault: decision 7's capacitor written with 8 Cu instances, caught by the ``inl_sine`` row.
    * - W5
      - moderate
      - A random-phase sine of 2^21 conversions leaves 0.52 LSB rms of histogram noise at mid-scale.
      - INL from a coherent sine, odd cycle count coprime to the record.
-     - Open: comes with the model and its measurement tests.
+     - ``tests/test_linearity.py`` (an ideal quantiser reads under 0.05 LSB, a known bow reads its peak and sign).

@@ -98,26 +98,23 @@ The pins, timing, operating conditions, reset and start-up are in the datasheet,
 
 ## Use
 
-Set-up on a fresh machine (Debian with the machine's EDA image, run as root from the repository), then the tables, the co-simulation library and the layout:
+Two commands do everything on a fresh machine with the EDA image (Debian, run as root from the repository). Each first installs the packages that the project needs from apt and the Python registry (`scripts/setup.sh`, once a clone) and builds the sizing tables, the top-level netlist, the co-simulation library, the layout and the model, which takes about 4 minutes the first time.
 
-```
-bash scripts/setup.sh
-make
-```
-
-Convert a DC input of 0.254 of full scale at the typical corner and print the code, its error and the power (about 5 minutes on one core):
+Convert a DC input of 0.254 of full scale at the typical corner and print the code, its error, the power and the model's code difference (about 5 minutes more on one core, with no output until the code):
 
 ```
 make convert VIN_FS=0.254
 ```
 
-Run the tests, then `signoff run` on every configuration in `signoff/` (about 30 minutes on 8 cores):
+Run the tests (about 5 minutes more on one core):
 
 ```
-make check
+make test
 ```
 
-Sweeps kept out of CI write their tables into `doc/`. `make crossed` runs each block's shortest bench at the crossings of the specification's ranges (`doc/crossed_corners.rst`, about 30 minutes on 3 cores), and `make mismatch` runs 200 comparator samples at slow and 8 converter samples at typical (`doc/mismatch.rst`, about 22 minutes on 5 cores). `make layout-png` redraws the layout pictures in `doc/`.
+`make check` runs the tests and then `signoff run` on every configuration in `signoff/`, as CI does (about 35 minutes on 8 cores).
+
+Sweeps and studies kept out of CI write their tables into `doc/`. `make crossed` runs each block's shortest bench at the crossings of the specification's ranges (`doc/crossed_corners.rst`, about 30 minutes on 3 cores), `make mismatch` runs 200 comparator samples at slow and 8 converter samples at typical (`doc/mismatch.rst`, about 22 minutes on 5 cores), and `make model-study` runs the model bench at slow, draws the model's plots and compares the termination dither with two variants (`doc/dither_study.rst`, about 15 minutes on 3 cores). `make layout-png` redraws the layout pictures in `doc/`.
 
 ## Sign-off
 

@@ -93,6 +93,18 @@ Output sum one bit short
 Dither bit from a longer LFSR step
    Advancing each LFSR by six steps a conversion, to give the dither a fresh bit, left half B without one of the 16 pointer values in the first 64 conversions. The LFSRs keep five steps a conversion, and the dither takes bit 5, the bit that served as the pointer's lowest bit one conversion earlier and is not used by the pointer or the path shift of its own conversion.
 
+Model
+-----
+
+End codes of a -0.5 dBFS histogram
+   The first model bench measured INL by code density of the same -0.5 dBFS sine that it trained on. With the dither and calibrated weights, the first and last transitions came out 0.5 LSB inwards, so the INL against the end-point line was a ramp of 0.63 LSB, while the interior read 0.09 LSB against a fitted line. Near the sine's turning points the histogram is most sensitive to noise and to the dither, which smear the few codes there. The histogram sine now overdrives the range by 0.5 dB, so the turning points lie in the clipped end codes and every transition from 1 to 1023 is measured. Calibrated INL at slow fell to 0.21 LSB, and SNDR is taken from its own -0.5 dBFS record.
+
+Weight history in mid-pass
+   The model first recorded the weights in cycle 12, while half B's part of the pass was running, so their sum was off its reset value by the part of the pass not yet applied. The weights are now recorded in cycle 1, after the pass ends.
+
+Learning with an error on decision 7's capacitor
+   The first learning case of the logic bench also put +0.5 and +4.5 Cu on the 16 Cu capacitor of decision 7 of halves A and B. Half B's weights 19 to 22 then settled 0.6 to 0.74 Cu off their references, and stayed there to 600,000 conversions. Decision 7 follows the path shifts, so both halves mostly decide it alike, and an error on its capacitor is as hard to see as one on the small capacitors. The learning check places its errors on units, the 32 Cu capacitor, decision 6's 16 Cu capacitor and the unit ratio, and the first case is kept as a listed miss that counts no failure.
+
 Layout
 ------
 

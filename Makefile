@@ -43,7 +43,8 @@ CONVERT_RUN := $(BUILD)/signoff/intsplitsar.sim.convert/spec/convert
 
 convert: all
 	@echo "converting vin_fs = $(VIN_FS) at $(CORNER), about 5 minutes on one core"
-	signoff sim signoff/intsplitsar.toml convert --corner $(CORNER) --at vin_fs=$(VIN_FS) --at reset_clocks=2 > $(BUILD)/convert.log
+	signoff sim signoff/intsplitsar.toml convert --corner $(CORNER) --at vin_fs=$(VIN_FS) --at reset_clocks=2 \
+	    > $(BUILD)/convert.log || { tail -n 20 $(BUILD)/convert.log; exit 1; }
 	@grep -hE "^(code|error_lsb|power_uw|model_code|model_diff_lsb) =" $(CONVERT_RUN)/*/post.log
 
 clean:

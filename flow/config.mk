@@ -1,0 +1,45 @@
+LOGIC_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))..)
+
+export DESIGN_NAME = sar_logic
+export PLATFORM = ihp-sg13g2
+
+export VERILOG_FILES = $(LOGIC_ROOT)/rtl/sar_logic.sv
+export SDC_FILE = $(LOGIC_ROOT)/flow/sar_logic.sdc
+export SYNTH_HDL_FRONTEND = slang
+# 16 MHz leaves ample slack, so map for area
+export ABC_AREA = 1
+
+# repair and report at both ends of the flow's Liberty
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
+
+# floorplan
+export CORE_UTILIZATION = 40
+export CORE_ASPECT_RATIO = 1
+export PLACE_DENSITY = 0.60
+
+# tracks on the cells' own grid, which the platform's miss
+export MAKE_TRACKS = $(LOGIC_ROOT)/flow/make_tracks.tcl
+export FASTROUTE_TCL = $(LOGIC_ROOT)/flow/fastroute.tcl
+
+# Liberty's fanout limit of 8 binds the clock tree too
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+
+# Port delays count from the built tree, so the SDC is read again after
+# CTS and timing is repaired there instead of in the stock step. SDC_FILE
+# is erased before CTS, so the hook gets the path as LOGIC_SDC.
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(LOGIC_ROOT)/flow/post_cts.tcl
+export LOGIC_SDC = $(SDC_FILE)
+
+# A one-corner session can read hold slack some 25 ps below the flow's last
+# figure. A 0.1 ns margin cost 1,510 hold buffers on the weight rings, 0.05 ns
+# cost 70.
+export HOLD_SLACK_MARGIN = 0.05
+
+# fillers only, without the stock list's decaps
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+
+export POST_FINAL_REPORT_TCL = $(LOGIC_ROOT)/flow/corner_report.tcl

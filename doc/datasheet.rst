@@ -202,6 +202,71 @@ The weights and estimates sit in rings of eight that turn one place a clock, so 
 
 Each half's smallest step is 2 Cu, one output LSB. Calibrated weights are fractional, so a half's levels leave the 2 Cu grid, and the output rounding would re-quantise them. Each half therefore switches the P side of its termination to vref on a conversion chosen by its own LFSR bit, which raises its trial levels by 1 Cu, and adds the 1 Cu back into x. With this subtractive dither a calibrated half resolves half an output LSB. The study in ``doc/dither_study.rst`` (real-number model at ss_1p08V_m40C) compares the dither as built with a copy of the logic without it and with one whose halves dither in opposite senses. Calibrated INL is 0.21 LSB as built, 0.54 LSB without the dither and 0.35 LSB with opposite senses. SNDR is 59.6 dB as built and 59.9 dB without the dither, because two independently dithered halves rounded to ten bits add about 0.3 dB of quantisation noise.
 
+Linearity, noise and convergence
+--------------------------------
+
+These figures come from the real-number model of both halves around the same ``sar_logic``, run by the ``model`` bench in the clean-clone CI run of commit e6d92cd. Its parameters come from block simulations at each corner in the same run: every capacitor from the arrays of the netlist (the extracted MSB array) with the kit's cap_cmim mismatch drawn from fixed seeds, the comparators' trip points from one mismatch draw of the extracted comparator for each half, the comparator noise as an estimate from ``.noise``, the DAC's settling residue from a driver step, and the sampling time constant from the switches' resistance. INL comes from the code density of a coherent sine of 2,097,152 conversions that overdrives the range by 0.5 dB, with the weights frozen after 200,000 training conversions of the named input, against the line through the first and last transitions. SNDR comes from the FFT of 65,536 conversions of a -0.5 dBFS sine near fs/64. Convergence counts the conversions until every weight and the offset estimate stay within 0.5 Cu of K C / C_sampled of their half.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at ss_1p08V_m40C
+     - Limit
+     - Model
+   * - INL after 200,000 conversions of a random input
+     - 1 LSB
+     - 0.19 LSB
+   * - INL after 200,000 conversions of the sine
+     - 1 LSB
+     - 0.21 LSB (DNL 0.21 LSB)
+   * - SNDR, -0.5 dBFS near fs/64
+     - 57 dB (59 dB stretch)
+     - 59.58 dB
+   * - convergence, random input
+     - 100,000 conversions (stretch)
+     - 21,500 conversions
+   * - INL and SNDR with nominal weights, before calibration
+     -
+     - 0.72 LSB, 58.38 dB
+   * - SNDR near fs/2, calibrated
+     -
+     - 54.73 dB
+   * - SNDR with the halves' offsets 0, 1 and 2 LSB apart, and 8 Cu apart
+     -
+     - 59.52, 59.54, 59.51 and 59.52 dB
+   * - convergence with the halves 8 Cu apart
+     -
+     - 23,500 conversions
+   * - convergence with a 0.9 full-scale DC input
+     -
+     - not within 200,000 conversions
+   * - +2 Cu common to the 8 Cu capacitor of both halves, error after 200,000 conversions, halves 0 and 4 Cu apart
+     -
+     - 1.19 Cu and 0.92 Cu, not within 0.5 Cu
+
+SNDR near fs/2 is lower at slow because the sampling network's time constant, from the switches' resistance at that corner, rises from 3.1 ns at 0 V and 3.7 ns at 1 V to 6.5 ns near 0.63 V, so the tracking lag depends on the input. At tt and ff it reads 59.32 and 59.14 dB.
+
+SNDR at the other corners, with the same method and each corner's own parameters, is 59.35 dB at tt_1p20V_27C and 59.12 dB at ff_1p32V_85C. The comparator noise estimate at ff is over its budget, which is set at slow, so these are printed beside the binding row and gate nothing.
+
+Before calibration the model reads offsets of -1.46 LSB for half A, +1.79 LSB for half B and +0.29 LSB for the converter at ss_1p08V_m40C, from a small random input around zero with nominal weights. About +1/8 LSB of the converter's offset comes from the output rounding, whose ties round up.
+
+The model agrees with the transistors. At tt_1p20V_27C, for the six DC inputs of the convert bench and the same first conversion after reset, the model's code differs from the transistor code by at most 1 LSB (``model_agreement`` row, limit 1 LSB).
+
+A common error on the small capacitors, or on the decision-7 capacitor, is learned slowly. Both halves decide those capacitors alike except where their paths differ, which the path shifts of decisions 1 to 6 do not reach. With a DC input the loop sees the same few paths. The unit capacitors, the 32 Cu and decision 6's 16 Cu capacitor, which carry most of the mismatch, are learned within 0.5 Cu in the logic bench's learning case.
+
+.. image:: model_inl_dnl.png
+
+.. image:: model_spectrum.png
+
+.. image:: model_convergence.png
+
+The plots were drawn by ``scripts/plots.py``, a step of ``make model-study``, from a ``signoff sim`` run of the ``model`` bench at ss_1p08V_m40C whose figures equal those of the CI run.
+
+Logic
+-----
+
+``sar_logic`` synthesises to 9,409 cells of the kit's library with the project's own Yosys script (``tests/test_sar_logic.py``), 2,143 of them flip-flops, within the 10,000 cells of its budget. The stock OpenROAD flow for ihp-sg13g2 (``flow/run.py``, the ``flow`` bench) synthesises it to 11,775 cells, with the buffers that its mapping adds, and routes it on a 722.8 um square die at 45 % utilisation with 0 violations. With a 5 % derate the worst slacks are +0.873 ns setup and +0.177 ns hold at the slow corner of its Liberty (1.08 V, 125 C), and +3.217 ns setup and +0.045 ns hold at the fast corner (1.32 V, -40 C), in the CI run of commit e6d92cd. The flow took 34.1 minutes there.
+
 Changes from the published design
 ---------------------------------
 

@@ -93,6 +93,12 @@ Output sum one bit short
 Dither bit from a longer LFSR step
    Advancing each LFSR by six steps a conversion, to give the dither a fresh bit, left half B without one of the 16 pointer values in the first 64 conversions. The LFSRs keep five steps a conversion, and the dither takes bit 5, the bit that served as the pointer's lowest bit one conversion earlier and is not used by the pointer or the path shift of its own conversion.
 
+Hold buffers on the weight rings
+   With the flow's hold margin at 0.1 ns, the repair after the clock tree added 1,510 hold buffers on the weight rings, whose register-to-register paths have almost no logic, although the worst hold slack before repair was already +0.02 ns. At 0.05 ns it adds 70, and the worst hold slack after routing is +0.045 ns at the fast corner.
+
+Comparator clock against the tree
+   The first flow run reported hold misses of 0.5 ns at ``ctrl_a[114]`` and ``ctrl_b[114]``. ``cclk`` is gated from ``clk`` ahead of the clock tree, so it always leads the registers' clock by about the tree's delay. Nothing outside the logic samples it against that clock, so the SDC removes its hold check and keeps its late bound.
+
 Model
 -----
 

@@ -2,7 +2,7 @@
 
 intsplitsar is a 10-bit, 1 MS/s successive-approximation ADC hard macro for a microcontroller on IHP SG13G2. It runs from the 1.2 V core rail (1.08 to 1.32 V) at -40 to 85 C, with a 16 MHz clock and a 1.0 V reference, and converts a 2 Vpp differential input at 0.5 V common mode.
 
-The converter is split in two identical halves that sample the same input. Each half has its own differential capacitor DAC, bottom-plate switches, drivers and StrongARM comparator. One logic block, `sar_logic`, sequences both halves, assigns the 16 MSB units of each half by its own pseudorandom pointer, corrects each half's decisions through its weight table and averages the two results. The difference of the halves will drive an LMS loop that learns the weights in the background (not built yet). One half's comparator and the 32 MSB units of its two DACs are drawn, and their extracted netlists stand in both halves of the simulated converter.
+The converter is split in two identical halves that sample the same input. Each half has its own differential capacitor DAC, bottom-plate switches, drivers and StrongARM comparator. One logic block, `sar_logic`, sequences both halves, assigns the 16 MSB units of each half by its own pseudorandom pointer, corrects each half's decisions through its weight table and averages the two results. The difference of the halves drives an LMS loop that learns both weight tables and the offset between the halves in the background, with the sum of the weights held constant. A real-number SystemVerilog model of both halves around the same logic gives the linearity, noise and convergence figures, with parameters from block simulations at each corner. One half's comparator and the 32 MSB units of its two DACs are drawn, and their extracted netlists stand in both halves of the simulated converter.
 
 ```
       vinp, vinn
@@ -21,7 +21,7 @@ The converter is split in two identical halves that sample the same input. Each 
     | 115    | outp, outn    | 115    | outp, outn
  +--+--------v---------------+--------v--------+
  | sar_logic: sequencer, pointers, weight       |
- | tables, correction, average                  |
+ | tables, correction, average, LMS             |
  +----------------------------------------------+
    clk, rst_n, cal_en            dout[9:0], dout_valid
 
@@ -30,25 +30,31 @@ The converter is split in two identical halves that sample the same input. Each 
 
 ## Results
 
-The figures below come from `.ci/run` in a fresh clone of commit 718d275, beside a read-only copy of the shared documents and with an empty HOME, which ran the tests (42 passed) and `signoff run` whole on the three configurations in `signoff/` in 22 minutes on 8 cores. Earlier clean-clone runs of f873679 and 3d0df34 gave the same figures. The verdicts were SIGNOFF PASS for `comparator` and `msb_array`, and SIGNOFF OPEN for `intsplitsar`, every failing item of which is on the pending list. The comparator and the MSB array are extracted layouts, in their own configurations and inside both halves of the converter. Every other block is its schematic, with junction areas and estimated wire loads, and the logic is co-simulated through `d_cosim` where it acts. A convert run starts from the operating point of the converter held in reset and measures the first conversion after reset. Corners: tt_1p20V_27C (typical), ss_1p08V_m40C (slow), ff_1p32V_85C (fast).
+The figures below come from `.ci/run` in a fresh clone of commit e6d92cd, beside a read-only copy of the shared documents and with an empty HOME, which ran the tests (152 passed) and `signoff run` whole on the three configurations in `signoff/` in 55 minutes on 8 cores. All three verdicts were SIGNOFF PASS: every row of the specification and of the project was met and each planted fault was caught. The pending list still holds two of the project's own items, a listed miss of the logic bench and a finding about the comparator bench. The comparator and the MSB array are extracted layouts, in their own configurations and inside both halves of the converter. Every other block is its schematic, with junction areas and estimated wire loads, and the logic is co-simulated through `d_cosim` where it acts. A convert run starts from the operating point of the converter held in reset and measures the first conversion after reset. The model rows come from the real-number model with parameters from block simulations at the same corner. Corners: tt_1p20V_27C (typical), ss_1p08V_m40C (slow), ff_1p32V_85C (fast).
 
-| Row | Bench | Limit | Typical | Slow | Fast | Status |
-|---|---|---|---|---|---|---|
-| conversion_typical, conversion: worst of six DC inputs, nominal weights | convert | 3 LSB | 1.07 | 1.07 | 0.80 | met |
-| power: supply plus reference, 1 MS/s | convert | 40 uW | 23.3 | 20.0 (reported) | 31.9 (reported) | met |
-| settling: full-scale step, 250 ns, worst of three | settle | 0.5 LSB | | 0.0012 | | met |
-| comparator_delay: 0.5 mV beyond the trip point, worst of 30 samples, extracted | comparator | 12 ns | | 2.30 | | met |
-| model_agreement | convert | 1 LSB | | | | open, no model yet |
-| inl_random, inl_sine, sndr | model | 1 LSB, 57 dB | | | | open, no model yet |
-| logic_bench: failures of the self-checking bench | logic | 0 | 0 of 344,572 checks | | | met |
-| logic_reset: unknown outputs after reset in Icarus | reset | 0 | 0 of 1,281 samples | | | met |
-| logic_route and the four slack rows | flow | 0, 0 ns | | | | open, flow not run yet |
-| device_voltage: largest voltage across a top-switch device, at 1.08 and 1.32 V | stress | 1.65 V | 1.56 | 1.60 | 1.51 | met |
-| wakeup: supply ramp to the first valid word | startup | 4 us | 2.28 | 2.28 | 2.28 | met |
-| vcm_band: vcm off vref/2 at the first sample after reset, worst of six inputs | convert | 40 mV | 13.3 | 26.0 | 8.8 | met |
-| conversion_long_reset: first conversion after a 10 us reset, vin_fs = 0.9 | convert | 3 LSB | | | 0.20 | met |
-| comparator decision_time, extracted, nominal devices (`signoff/comparator.toml`) | comparator | 12 ns | 1.18 | 2.14 | 0.83 | met |
-| msb_array unit_spread, extracted (`signoff/msb_array.toml`) | msb_array | 0.25 % | 0.054 | 0.049 | 0.060 | met |
+| Row | Bench | Limit | Typical | Slow | Fast | Source | Status |
+|---|---|---|---|---|---|---|---|
+| conversion_typical, conversion: worst of six DC inputs, nominal weights | convert | 3 LSB | 1.07 | 1.07 | 0.80 | transistors | met |
+| power: supply plus reference, 1 MS/s | convert | 40 uW | 23.3 | 20.0 (reported) | 31.9 (reported) | transistors | met |
+| settling: full-scale step, 250 ns, worst of three | settle | 0.5 LSB | | 0.0012 | | schematic | met |
+| comparator_delay: 0.5 mV beyond the trip point, worst of 30 samples | comparator | 12 ns | | 2.30 | | extracted | met |
+| model_agreement: model code against transistor code, six DC inputs | convert | 1 LSB | 1 | 0 (reported) | 1 (reported) | model and transistors | met |
+| inl_random: INL after 200,000 random conversions | model | 1 LSB | 0.19 (reported) | 0.19 | 0.18 (reported) | model | met |
+| inl_sine: INL after 200,000 sine conversions | model | 1 LSB | 0.22 (reported) | 0.21 | 0.18 (reported) | model | met |
+| sndr: -0.5 dBFS near fs/64 (stretch 59 dB) | model | 57 dB | 59.35 (reported) | 59.58 | 59.12 (reported) | model | met, stretch met at slow |
+| convergence (stretch) | model | 100,000 | 21,500 | 21,500 | 21,500 | model | stretch met |
+| logic_bench: failures of the self-checking bench | logic | 0 | 0 | | | RTL and model | met |
+| logic_reset: unknown outputs after reset in Icarus | reset | 0 | 0 of 1,281 samples | | | RTL | met |
+| logic_route: violations after detailed routing | flow | 0 | 0 | | | stock flow | met |
+| logic setup and hold slack, 5 % derate | flow | 0 ns | | setup +0.873 ns, hold +0.177 ns | setup +3.217 ns, hold +0.045 ns | stock flow | met |
+| device_voltage: largest voltage across a top-switch device, at 1.08 and 1.32 V | stress | 1.65 V | 1.56 | 1.60 | 1.51 | schematic | met |
+| wakeup: supply ramp to the first valid word | startup | 4 us | 2.28 | 2.28 | 2.28 | transistors | met |
+| vcm_band: vcm off vref/2 at the first sample after reset, worst of six inputs | convert | 40 mV | 13.3 | 26.0 | 8.8 | transistors | met |
+| conversion_long_reset: first conversion after a 10 us reset, vin_fs = 0.9 | convert | 3 LSB | | | 0.20 | transistors | met |
+| comparator decision_time, nominal devices (`signoff/comparator.toml`) | comparator | 12 ns | 1.18 | 2.14 | 0.83 | extracted | met |
+| msb_array unit_spread (`signoff/msb_array.toml`) | msb_array | 0.25 % | 0.054 | 0.049 | 0.060 | extracted | met |
+
+The logic bench runs the RTL testbench in Icarus with ideal comparators (344,572 checks) and three runs of the model around the same logic: the weight sum held bit for bit through 1.4 million conversions with `cal_en` toggling and nothing moving while it is low, and known capacitor errors learned within 0.5 Cu in 200,000 conversions. A fourth run, with errors also on the decision-7 capacitor, misses by up to 0.74 Cu and is a listed miss (`learning_decision7` in `signoff/pending`). The planted faults were each caught: a logic slip by the logic bench, a sampling-gate slip by the settling row, a layout slip by LVS, and decision 7's capacitor written with 8 Cu instances by the model's `inl_sine` row.
 
 Codes of the convert bench (first conversion after reset, `dout` against 512 x (1 + vin_fs)):
 
@@ -70,6 +76,9 @@ Figures reported against the plan's budgets, not bound by a row:
 | comparator energy a decision, extracted | 0.5 pJ | 0.36 pJ | 0.26 pJ | 0.50 pJ | comparator (`signoff/comparator.toml`) |
 | DAC movement over the last 10 ns before decision 2 is compared, worst of six inputs | 8 Cu of residue | 0.0015 Cu | 0.0009 Cu | 0.0019 Cu | convert |
 | converter offset before calibration, 8 mismatch samples at typical | | 1.22 LSB rms (halves 1.58 and 1.41) | | | `make mismatch` |
+| offsets before calibration in the model, one mismatch draw a half: half A, half B, converter | | -1.57, +1.72, +0.20 LSB | -1.46, +1.79, +0.29 LSB | -1.72, +1.64, +0.09 LSB | model |
+| model SNDR near fs/2, calibrated | | 59.32 dB | 54.73 dB | 59.14 dB | model |
+| logic cells after synthesis: project script, stock flow | 10,000 | 9,409 and 11,775 | | | `tests/test_sar_logic.py`, flow |
 
 The noise figure is an estimate: ngspice has no periodic noise analysis and its devices are silent in transient, so the comparator's density from `.noise` in its integration phase is multiplied by the bandwidth of its measured integration window. At the fast corner the window is shorter and the estimate exceeds the budget, which is set at slow.
 
@@ -88,31 +97,33 @@ The pins, timing, operating conditions, reset and start-up are in the datasheet,
 |---|---|
 | `cells/` | one SPICE subcircuit for each block; `intsplitsar.spice` is written by `scripts/netlist_top.py` |
 | `rtl/` | `sar_logic` and its co-simulation wrapper `sar_cosim` |
+| `model/` | the real-number model of both halves around `sar_logic`, built with Verilator into `build/model/` |
+| `flow/` | the logic's run through the kit's stock OpenROAD flow into `build/flow/` |
 | `layout/` | `core.py`, which draws the comparator and the MSB array into `build/layout/` |
 | `benches/` | ngspice decks run by `signoff` |
-| `scripts/` | sizing tables, the top-level netlister, set-up, the benches' figure scripts and the sweeps |
+| `scripts/` | sizing tables, the top-level netlister, set-up, the benches' figure scripts, the model's runner, parameters and measurements, the sweeps and the plots |
 | `tests/` | pytest tests, logic testbenches, planted faults and their cases |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `sweeps/` | the configuration of the crossed corners, used by `make crossed` and never in CI |
-| `doc/` | datasheet, design review, design notes, sweep tables and layout pictures |
+| `doc/` | datasheet, design review, design notes, sweep and study tables, the model's plots and layout pictures |
 
 ## Use
 
-Two commands do everything on a fresh machine with the EDA image (Debian, run as root from the repository). Each first installs the packages that the project needs from apt and the Python registry (`scripts/setup.sh`, once a clone) and builds the sizing tables, the top-level netlist, the co-simulation library, the layout and the model, which takes about 4 minutes the first time.
+Two commands do everything on a fresh machine with the EDA image (Debian, run as root from the repository). Each first installs the packages that the project needs from apt and the Python registry (`scripts/setup.sh`, once a clone) and builds the sizing tables, the top-level netlist, the co-simulation library, the layout and the model, which took about 2 minutes in a fresh clone.
 
-Convert a DC input of 0.254 of full scale at the typical corner and print the code, its error, the power and the model's code difference (about 5 minutes more on one core, with no output until the code):
+Convert a DC input of 0.254 of full scale at the typical corner and print the code, its error, the power and the model's code (6.6 minutes in all in a fresh clone with an empty HOME, with no output for the last 5 of them):
 
 ```
 make convert VIN_FS=0.254
 ```
 
-Run the tests (about 5 minutes more on one core):
+Run the tests (3.1 minutes in all in a fresh clone with an empty HOME):
 
 ```
 make test
 ```
 
-`make check` runs the tests and then `signoff run` on every configuration in `signoff/`, as CI does (about 35 minutes on 8 cores).
+`make check` runs the tests and then `signoff run` on every configuration in `signoff/`, as CI does (55 minutes on 8 cores, of which the logic's flow takes 34 minutes on 3 of them).
 
 Sweeps and studies kept out of CI write their tables into `doc/`. `make crossed` runs each block's shortest bench at the crossings of the specification's ranges (`doc/crossed_corners.rst`, about 30 minutes on 3 cores), `make mismatch` runs 200 comparator samples at slow and 8 converter samples at typical (`doc/mismatch.rst`, about 22 minutes on 5 cores), and `make model-study` runs the model bench at slow, draws the model's plots and compares the termination dither with two variants (`doc/dither_study.rst`, about 15 minutes on 3 cores). `make layout-png` redraws the layout pictures in `doc/`.
 

@@ -232,10 +232,14 @@ def _digest(paths):
     return digest.hexdigest()
 
 
+def _sources(logic=LOGIC):
+    return [ROOT / "model" / name for name in MODEL_FILES] + [Path(logic)]
+
+
 def build(folder, logic=LOGIC):
     """Build the model around logic into folder once; a later call with the same sources reuses it."""
     folder = Path(folder)
-    sources = [ROOT / "model" / name for name in MODEL_FILES] + [Path(logic)]
+    sources = _sources(logic)
     if shutil.which("verilator") is None:
         raise ModelError("verilator is not installed")
     for path in sources:
@@ -274,7 +278,7 @@ MODEL_HOME = ROOT / "build" / "model"
 def installed(folder=MODEL_HOME):
     """The model that make built, refused when it is missing or older than its sources."""
     folder = Path(folder)
-    sources = [ROOT / "model" / name for name in MODEL_FILES] + [LOGIC]
+    sources = _sources()
     binary = folder / "obj" / BINARY
     stamp = folder / "build.stamp"
     if not (binary.is_file() and stamp.is_file()):
@@ -308,6 +312,14 @@ def _read_numbers(path, columns, rows, what):
     if values.size != expected or values.size % columns:
         raise ModelError(f"{what} holds {values.size} numbers, not {rows} rows of {columns}")
     return values.reshape(-1, columns)
+
+
+def read_history(path):
+    """Conversions, weights of both halves and offset estimates of a weight history file."""
+    rows = _read_numbers(Path(path), 2 + 2 * WEIGHTS, None, "weight history")
+    if len(rows) == 0:
+        raise ModelError("the weight history is empty")
+    return rows[:, 0].astype(int), rows[:, 1:1 + 2 * WEIGHTS].reshape(-1, 2, WEIGHTS), rows[:, -1]
 
 
 def run(binary, params, folder, conversions, waveform, training=None, record_from=0, cal_off=None,
@@ -360,12 +372,7 @@ def run(binary, params, folder, conversions, waveform, training=None, record_fro
     codes = _read_numbers(folder / "codes.txt", 1, recorded, "code list")[:, 0].astype(int)
     out = Result(codes=codes, first=record_from)
     if history_every:
-        rows = _read_numbers(folder / "history.txt", 2 + 2 * WEIGHTS, None, "weight history")
-        if len(rows) == 0:
-            raise ModelError("the weight history is empty")
-        out.history_conversions = rows[:, 0].astype(int)
-        out.weights = rows[:, 1:1 + 2 * WEIGHTS].reshape(-1, 2, WEIGHTS)
-        out.offsets = rows[:, -1]
+        out.history_conversions, out.weights, out.offsets = read_history(folder / "history.txt")
     if halves:
         rows = _read_numbers(folder / "halves.txt", 3, recorded, "half values")
         out.vd, out.xa, out.xb = rows[:, 0], rows[:, 1], rows[:, 2]

@@ -45,13 +45,14 @@ def inl_dnl(run, corner, out):
 
 
 def spectrum(run, corner, out):
-    values = codes(run, "sndr").astype(float)
+    recorded = codes(run, "sndr")
+    values = recorded.astype(float)
     record = len(values)
     power = np.abs(np.fft.rfft(values - values.mean())) ** 2
     full_scale = (512.0 * record / 2) ** 2
     level = 10 * np.log10(np.maximum(power / full_scale, 1e-30))
     frequency = np.arange(len(level)) / record
-    result = linearity.sndr(codes(run, "sndr"), model_bench.SHORT_CYCLES)
+    result = linearity.sndr(recorded, model_bench.SHORT_CYCLES)
     figure, axis = plt.subplots(figsize=SIZE)
     axis.plot(frequency[1:], level[1:], color="C0", linewidth=0.3)
     axis.set_xlim(0, 0.5)
@@ -65,15 +66,13 @@ def spectrum(run, corner, out):
 
 
 def convergence(run, corner, params, out):
-    history = np.loadtxt(run / "runs" / "random" / "history.txt", ndmin=2)
+    conversions, weights, offsets = model_run.read_history(run / "runs" / "random" / "history.txt")
     reference = model_run.reference_weights(params)
-    conversions = history[:, 0]
-    weights = history[:, 1:-1].reshape(-1, 2, model_run.WEIGHTS)
     figure, axis = plt.subplots(figsize=SIZE)
     for index, name in enumerate("ab"):
         error = np.abs(weights[:, index, :] - reference[name]).max(axis=1)
         axis.semilogy(conversions, np.maximum(error, 1e-3), linewidth=0.8, label=f"half {name.upper()}, worst weight")
-    axis.semilogy(conversions, np.maximum(np.abs(history[:, -1] - reference["offset"]), 1e-3), linewidth=0.8,
+    axis.semilogy(conversions, np.maximum(np.abs(offsets - reference["offset"]), 1e-3), linewidth=0.8,
                   label="offset estimate")
     axis.axhline(0.5, color="0.5", linestyle="--", linewidth=0.8)
     axis.set_xlabel("conversions")
